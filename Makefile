@@ -5,7 +5,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
-STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl sim unit test clean
@@ -15,9 +14,7 @@ all: rtl
 # ---- sequencer for d_cosim ----------------------------------------------------------
 rtl: build/rtl/giraz_seq.vvp
 
-build/rtl/giraz_seq.vvp: rtl/giraz_seq.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s giraz_seq rtl/giraz_seq.sv $(STDCELL)/sg13g2_stdcell.v
+include rtl/Makefile.inc
 
 # ---- main job: function bench at tt ----------------------------------------------------
 sim: rtl
