@@ -16,10 +16,10 @@
 * Clamp instant: AZ1 open, AZC and TRK closed. SIG stands in for ZERO here, because
 * both switches present the same 300 Ohm to a 200 Ohm source, and SIG lets the AC
 * source reach the input for the gain. The sample instant opens AZC (alterparam).
-.param clamp=1
+.param clamp_closed=1
 VPD   PD_IN   0 0
 VAZ1  AZ1_IN  0 0
-VAZC  AZC_IN  0 {clamp*vdd}
+VAZC  AZC_IN  0 {clamp_closed*vdd}
 VZER  ZERO_IN 0 0
 VSIG  SIG_IN  0 {vdd}
 VTRK  TRK_IN  0 {vdd}
@@ -29,9 +29,15 @@ VSP   SRCP    0 dc 0 ac 1
 VSN   SRCN    0 0
 
 * ---- measurement only ------------------------------------------------------------
+* 1 GH holds each floating node at its sampled level for the operating point and
+* leaves it floating above 1 kHz, without adding noise.
+LGP   xdut.xc.gp xdut.xc.d1p 1G
+LGN   xdut.xc.gn xdut.xc.d1n 1G
+LXP   xdut.xp    VCLAMP      1G
+LXN   xdut.xn    VCLAMP      1G
 * charge stored across the clamp capacitors, crossed as in the core
 ECL   CLDIFF  0 vol='(v(xdut.xc.d3n) - v(xdut.xp)) - (v(xdut.xc.d3p) - v(xdut.xn))'
-RCL   CLDIFF  0 1meg
+RCD   CLDIFF  0 1meg
 EOUT  OUTDIFF 0 OUTP OUTN 1
 ROUT  OUTDIFF 0 1meg
 BTMP  TKELVIN 0 v=temper+273.15
@@ -39,48 +45,50 @@ RTMP  TKELVIN 0 1meg
 
 .control
 set num_threads=1
-let t_cds = 800n
-let k_boltz = 1.380649e-23
 
 * ---- clamp instant -------------------------------------------------------------------
 op
 let tk = v(TKELVIN)
+set kelvin = $&tk
 ac dec 20 10k 10k
-let gain_clamp = mag(v(CLDIFF))
+let gain = mag(v(CLDIFF))
+set gain_clamp = $&gain
 noise v(CLDIFF) VSP dec 40 1k 10g
 setplot noise1
 let f = frequency
 let np = length(f)
-let wgt = (2*pi*f*t_cds)^2/2
-let wgt = wgt*(wgt < 1) + (wgt >= 1)
+let wgt = (2*pi*f*800n)^2/2
+let wgt = wgt*(wgt lt 1) + (wgt ge 1)
 let psd = onoise_spectrum^2*wgt
 let area = (psd[1,np-1] + psd[0,np-2])/2*(f[1,np-1] - f[0,np-2])
-let clamp_uv = sqrt(mean(area)*length(area))/gain_clamp*1e6
+let referred = sqrt(mean(area)*length(area))/$gain_clamp*1e6
+set clamp_uv = $&referred
 
 * ---- sample instant ------------------------------------------------------------------
-alterparam clamp=0
+alterparam clamp_closed=0
 reset
 ac dec 20 10k 10k
-let gain_sample = mag(v(OUTDIFF))
+let gain = mag(v(OUTDIFF))
+set gain_sample = $&gain
 noise v(OUTDIFF) VSP dec 40 1k 10g
-setplot noise2
+setplot noise3
 let f = frequency
 let np = length(f)
-let wgt = (2*pi*f*t_cds)^2/2
-let wgt = wgt*(wgt < 1) + (wgt >= 1)
+let wgt = (2*pi*f*800n)^2/2
+let wgt = wgt*(wgt lt 1) + (wgt ge 1)
 let psd = onoise_spectrum^2*wgt
 let area = (psd[1,np-1] + psd[0,np-2])/2*(f[1,np-1] - f[0,np-2])
-let sample_uv = sqrt(mean(area)*length(area))/gain_sample*1e6
+let referred = sqrt(mean(area)*length(area))/$gain_sample*1e6
+set sample_uv = $&referred
 
 * ---- kT/C of C_CL and of C_H with the ADC load, both sides -----------------------------
-let ktc_uv = sqrt(2*k_boltz*tk/1p/gain_clamp^2 + 2*k_boltz*tk/3p/gain_sample^2)*1e6
-
-let total = sqrt(clamp_uv^2 + sample_uv^2 + ktc_uv^2)
-echo "gain_clamp = $&gain_clamp"
-echo "gain_sample = $&gain_sample"
-echo "clamp_uv = $&clamp_uv"
-echo "sample_uv = $&sample_uv"
-echo "ktc_uv = $&ktc_uv"
+let ktc = sqrt(2*1.380649e-23*$kelvin*(1/(1p*$gain_clamp^2) + 1/(3p*$gain_sample^2)))*1e6
+let total = sqrt($clamp_uv^2 + $sample_uv^2 + ktc^2)
+echo "gain_clamp = $gain_clamp"
+echo "gain_sample = $gain_sample"
+echo "clamp_uv = $clamp_uv"
+echo "sample_uv = $sample_uv"
+echo "ktc_uv = $&ktc"
 echo "input_uv = $&total"
 .endc
 .end
