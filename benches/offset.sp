@@ -31,7 +31,7 @@ VSN   SRCN    0 0
 .control
 set num_threads=1
 save OUTP OUTN
-tran 0.5n 3100n
+tran 2n 3100n
 
 * ---- input-referred offset ---------------------------------------------------------
 let vout = v(OUTP) - v(OUTN)

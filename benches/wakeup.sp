@@ -31,7 +31,7 @@ VSN   SRCN  0 0
 .control
 set num_threads=1
 save OUTP OUTN VALID PD_IN
-tran 0.5n 6.8u
+tran 2n 6.8u
 
 * ---- first held output, 2 us after power-down release ------------------------------------------
 let vout = v(OUTP) - v(OUTN)

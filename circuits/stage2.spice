@@ -5,16 +5,16 @@
 .subckt stage2 VDD VSS D1P D1N D2P D2N NB PD_B
 
 * ---- input pair --------------------------------------------------------------
-* weak inversion, gm near 0.22 mS at 10 uA
-XM2P D2P D1P S2P VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM2N D2N D1N S2N VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+* narrow, for a V_GS that keeps its own V_DS at full scale at fast_hot
+XM2P D2P D1P S2P VSS sg13_lv_nmos w=6u  l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+XM2N D2N D1N S2N VSS sg13_lv_nmos w=6u  l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * ---- degeneration -------------------------------------------------------------
-* 27 kOhm between sources, gm*R_S near 3 a side
-XRS  S2P S2N VSS rppd w=0.5u l=38u
+* 17.7 kOhm between sources, for a gain near 1.95
+XRS  S2P S2N VSS rppd w=0.5u l=34u
 
 * ---- loads -------------------------------------------------------------------
-* 36 kOhm, gain 2.0 at a 0.36 V drop
+* 36 kOhm, a 0.36 V drop
 XRLP VDD D2P VSS rppd w=0.5u l=69u
 XRLN VDD D2N VSS rppd w=0.5u l=69u
 

@@ -5,16 +5,17 @@
 .subckt stage3 VDD VSS D2P D2N D3P D3N NB PD_B
 
 * ---- input pair --------------------------------------------------------------
-* weak inversion, gm near 0.3 mS at 15 uA
-XM3P D3P D2P S3P VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM3N D3N D2N S3N VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+* wide enough for degeneration to dominate when cold, narrow enough for V_GS to
+* keep V_DS at full scale at fast_hot
+XM3P D3P D2P S3P VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
+XM3N D3N D2N S3N VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
 
 * ---- degeneration -------------------------------------------------------------
-* 13.6 kOhm between sources, gm*R_S near 2 a side
-XRS  S3P S3N VSS rppd w=0.5u l=19u
+* 8.4 kOhm between sources, for a gain near 2.25
+XRS  S3P S3N VSS rppd w=0.5u l=16u
 
 * ---- loads -------------------------------------------------------------------
-* 22.5 kOhm, gain 2.2 at a 0.34 V drop; sets the clamp time constant with C_CL
+* 22.5 kOhm, a 0.34 V drop; sets the clamp time constant with C_CL
 XRLP VDD D3P VSS rppd w=0.5u l=43u
 XRLN VDD D3N VSS rppd w=0.5u l=43u
 

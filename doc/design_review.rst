@@ -1,0 +1,103 @@
+=====================
+giraz design review
+=====================
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. The table below keeps each finding with its failing case, severity, fix and the test or run that covers it, with its present result. Results name the run that made them (a ``signoff sim`` or ``signoff run`` of signoff/giraz.toml at the corner given, on schematics).
+
+Findings of the first review
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, present result
+   * - R1
+     - NMOS auto-zero switches between G and D1 (both 0.3 to 0.5 V below VDD) cannot close, so stage 1 never stores its offset.
+     - blocking
+     - PMOS AZ1 switches with half-size PMOS dummies. Each switch shares an n-well with its dummy, tied to its own D1, to remove the body effect.
+     - azloop prints the AZ1 overdrive and G minus D1 at release. Overdrive 304 mV at tt, 238 mV at slow_cold, 172 mV at slow_hot and 318 mV at fast_hot (well at D1, scratch azloop run at slow_hot and tt, and signoff sim azloop at every corner before the well change gave 106 mV at slow_hot). G minus D1 below 1 µV at every corner.
+   * - R2
+     - Three inverting stages with straight nets give a negative gain.
+     - blocking
+     - Stage 3 is crossed to the clamp capacitors in the core.
+     - function_tt and function, whose span is signed: +512 mV at tt (signoff sim function, tt).
+   * - R3
+     - Stage 3 input devices fall into triode at fast_hot at full scale.
+     - blocking
+     - Every tail on the constant-gm current, drops not increasing along the chain, stages 2 and 3 degenerated, narrow input devices in stages 2 and 3 for V_GS.
+     - transfer prints the smallest V_DS minus V_DSAT of the six input devices at ±15 mV. See the results table in the README.
+   * - R4
+     - The linearity budget left out stage 2 and was optimistic for an undegenerated pair.
+     - blocking
+     - Stage 2 degenerated, linearity split by stage.
+     - linearity row at every corner. Open at slow_cold, see signoff/pending.
+   * - R5
+     - Tails and sinks leak in power-down.
+     - blocking
+     - Minimum-length footers opened by PD_B under every tail and sink, drivers at minimum length.
+     - sleep_current at fast_hot, see the README.
+   * - R6
+     - Logic on the free-running clock breaks the sleep and average-power budgets, and d_cosim draws no current.
+     - major
+     - Only the kit's clock gate on the free-running clock, START on its enable, reset released in the gated domain.
+     - sleep prints the logic share as a labelled estimate.
+   * - R7
+     - Closing TRK at power-up overstresses the bootstrapped hold switch.
+     - major
+     - TRK closes at cycle 12 with SIG. The bootstrap capacitor is charged to two diode drops, not to VDD.
+     - function prints the hold switch's largest voltage between any two terminals over the whole run: 1.50 V at tt, 1.53 V at slow_cold, 1.43 V at slow_hot, 1.42 V at fast_hot (signoff sim function, every corner), against 1.65 V.
+   * - R8
+     - One .noise run cannot measure the clamp-instant noise.
+     - major
+     - Two .noise runs (clamp and sample configurations), each referred with its own gain, plus kT/C.
+     - noise row: 53.7 µV at tt, 105 °C (signoff sim noise, tt).
+   * - R9
+     - CI time does not close.
+     - minor
+     - One auto-zero and two short samples per offset sample, benches budgeted in CPU seconds.
+     - Bench CPU times and the CI wall time in the README.
+   * - R10
+     - The clamp node budget was too tight.
+     - minor
+     - C_X up to 80 fF, clamp divider 0.93.
+     - gain row. The clamp divider measures 0.949 at tt (scratch core bench).
+   * - R11
+     - The offset total was mis-added.
+     - minor
+     - Total stated as three-sigma RSS plus mean, 310 µV.
+     - offset row.
+
+Cases of the second review
+==========================
+
+These cases came from a second reading of the plan. Each was checked against the sequencer with its Icarus self-check (not committed yet) or by reading the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by, present result
+   * - S1
+     - VALID stays high long after the held output may have drooped.
+     - The sequencer stays clocked for 10 cycles after PD and drops VALID at cycle 29, 1 µs after power-down, which is the guaranteed hold time. The port table states the read window.
+     - The sequencer's Icarus self-check (VALID falls at cycle 29). The sleep bench reads VALID's fall. Droop at the window's end is measured in the sfsh block bench: 0.39 µV at fast_hot.
+   * - S2
+     - The first START after reset is lost because the reset synchroniser has no clock.
+     - The clock gate is enabled while the synchronised reset is still asserted.
+     - The Icarus self-check with a single one-cycle START 5 cycles after RST_N rises. The logic's own bench in CI is not built yet.
+   * - S3
+     - An ADC that connects its capacitor at VALID divides the held signal.
+     - TRK is a macro port, the ADC's acquire signal, and the port table states that the 2 pF stays connected from TRK rising until the result is read.
+     - Every bench loads each output with 2 pF throughout.
+   * - S4
+     - Releasing KEEP between conversions can leave the macro awake.
+     - KEEP low while awake and idle, with no START, asserts PD and closes the clock gate.
+     - The Icarus self-check with KEEP falling between conversions.
