@@ -12,9 +12,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 # ---- sequencer for d_cosim ----------------------------------------------------------
-rtl: build/rtl/giraz_seq.vvp
+rtl: build/rtl/giraz_seq.vvp build/rtl/giraz_seq_cells.txt
 
 include rtl/Makefile.inc
+include rtl/synth.mk
 
 # ---- main job: function bench at tt ----------------------------------------------------
 sim: rtl

@@ -37,6 +37,5 @@ let t_from = t_window + 5u
 meas tran idd_analog avg i(VDD) from=$&t_from to=9u
 let analog_ua = -idd_analog*1e6
 echo "analog_ua = $&analog_ua"
-echo "idd_ua = $&analog_ua"
 .endc
 .end
