@@ -8,16 +8,38 @@
 * followers and sinks
 *******************************************************************************
 * followers
-XMFP  VDD     XP    FOLLOWP  VSS  sg13_lv_nmos w=6u   l=3u    as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 18 um2 for V_GS matching
-XMFN  VDD     XN    FOLLOWN  VSS  sg13_lv_nmos w=6u   l=3u    as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 18 um2 for V_GS matching
+XMFP  VDD     XP    FOLLOWP  VSS  sg13_lv_nmos w=9u   l=4u    as=3.06p ad=3.06p ps=18.7u  pd=18.7u   ; 36 um2, since no auto-zero cancels its V_GS
+XMFN  VDD     XN    FOLLOWN  VSS  sg13_lv_nmos w=9u   l=4u    as=3.06p ad=3.06p ps=18.7u  pd=18.7u   ; 36 um2, since no auto-zero cancels its V_GS
 
 * sinks, 15 uA a side
-XMSP1 FOLLOWP NB    FOOTP    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
-XMSP2 FOLLOWP NB    FOOTP    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
-XMSP3 FOLLOWP NB    FOOTP    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
-XMSN1 FOLLOWN NB    FOOTN    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
-XMSN2 FOLLOWN NB    FOOTN    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
-XMSN3 FOLLOWN NB    FOOTN    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+* The sink mismatch reaches the output undivided, as the follower's own does, so
+* each of the three units is two series pairs of unit devices in parallel: the
+* unit's current at four times its area. A single longer device would not do,
+* since long devices in this kit carry more current at the same W/L.
+XMSP1A1 FOLLOWP NB    SINKP1A  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP1A2 SINKP1A NB    FOOTP    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP1B1 FOLLOWP NB    SINKP1B  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP1B2 SINKP1B NB    FOOTP    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP2A1 FOLLOWP NB    SINKP2A  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP2A2 SINKP2A NB    FOOTP    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP2B1 FOLLOWP NB    SINKP2B  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP2B2 SINKP2B NB    FOOTP    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP3A1 FOLLOWP NB    SINKP3A  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP3A2 SINKP3A NB    FOOTP    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP3B1 FOLLOWP NB    SINKP3B  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSP3B2 SINKP3B NB    FOOTP    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN1A1 FOLLOWN NB    SINKN1A  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN1A2 SINKN1A NB    FOOTN    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN1B1 FOLLOWN NB    SINKN1B  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN1B2 SINKN1B NB    FOOTN    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN2A1 FOLLOWN NB    SINKN2A  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN2A2 SINKN2A NB    FOOTN    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN2B1 FOLLOWN NB    SINKN2B  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN2B2 SINKN2B NB    FOOTN    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN3A1 FOLLOWN NB    SINKN3A  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN3A2 SINKN3A NB    FOOTN    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN3B1 FOLLOWN NB    SINKN3B  VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
+XMSN3B2 SINKN3B NB    FOOTN    VSS  sg13_lv_nmos w=2u   l=2u    as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; unit
 
 * footers
 XMFTP FOOTP   PD_B  VSS      VSS  sg13_lv_nmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u  pd=6.68u   ; 1 um per unit, as in the bias

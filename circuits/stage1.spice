@@ -10,9 +10,9 @@ XM1P D1P GP S1  VSS sg13_lv_nmos w=20u  l=0.5u  ng=4  as=5.3p  ad=3.8p  ps=31.8u
 XM1N D1N GN S1  VSS sg13_lv_nmos w=20u  l=0.5u  ng=4  as=5.3p  ad=3.8p  ps=31.8u pd=21.5u
 
 * ---- loads -------------------------------------------------------------------
-* 9.5 kOhm for a gain near 5.0 at a 0.38 V drop
-XRLP VDD D1P VSS rppd w=1u l=36u
-XRLN VDD D1N VSS rppd w=1u l=36u
+* 9.8 kOhm for a gain near 5.1 at a 0.39 V drop
+XRLP VDD D1P VSS rppd w=1u l=37u
+XRLN VDD D1N VSS rppd w=1u l=37u
 
 * ---- tail --------------------------------------------------------------------
 * 17 units of the NB mirror, 85 uA
