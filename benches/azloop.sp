@@ -22,10 +22,11 @@ XL1  VDD 0 GLP GLN D1LP D1LN NB AZ1L AZ1BL PD_B stage1
 XL2  VDD 0 D1LP D1LN D2LP D2LN NB PD_B stage2
 XRSP SWP 0 D1LP D1LP sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRSN SWN 0 D1LN D1LN sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-LBP  SWP  GLP 1G
-LBN  SWN  GLN 1G
-CIP  GLP  ACP 1
-CIN  GLN  ACN 1
+.param lbreak=1G cinject=1
+LBP  SWP  GLP {lbreak}
+LBN  SWN  GLN {lbreak}
+CIP  GLP  ACP {cinject}
+CIN  GLN  ACN {cinject}
 VIP  ACP  0 dc 0 ac  0.5
 VIN  ACN  0 dc 0 ac -0.5
 XTP  SWP  0 cap_cmim w=25.82u l=25.82u
@@ -64,6 +65,10 @@ echo "unity_mhz = $&fu_mhz"
 echo "pm_deg = $&pm"
 
 * ---- residual at release ------------------------------------------------------------
+* The break elements are made harmless first, as 1 GH and 1 F stall the transient.
+alterparam lbreak=1n
+alterparam cinject=1a
+reset
 tran 0.2n 1u
 meas tran res_p find v(GTP) at=899n
 meas tran d1_p  find v(D1TP) at=899n
