@@ -73,3 +73,65 @@ Symptom: every measure of the first function run found nothing.
 Cause: the thresholds were written as {vdd/2} inside the .control block, where deck parameters are not defined.
 
 Fix: the logic thresholds are 0.5 V, below half of the lowest supply, and the power is taken from v(VDD) times i(VDD).
+
+## 10 Linearity missed when cold, stage 3 in triode when hot
+
+Symptom: the transfer bench missed the 1% linearity row at slow_cold, and at first also at fast_hot. Three sizings of stages 2 and 3 were run at all four corners, each with gain and the smallest V_DS − V_DSAT of the input devices printed:
+
+| attempt | stage 2 device | stage 3 device, R_S3 | linearity tt, slow_cold, slow_hot, fast_hot | V_DS margin fast_hot |
+|---|---|---|---|---|
+| 1 | 20/1 µm | 20/1 µm, 10 kΩ | 0.58, 1.41, 0.44, 1.75% | −63 mV |
+| 2 | 6/1 µm | 4/1.5 µm, 4.2 kΩ | 0.99, 2.13, 0.56, 0.64% | +60 mV |
+| 3 | 6/1 µm | 10/1 µm, 8.4 kΩ | 0.63, 1.37, 0.40, 0.93% | −30 mV |
+
+Cause: stage 3 must swing ±150 mV a side at full scale, so its share of current steering ΔI/I is its swing over its load drop. Every tail follows the constant-gm current, which at slow_cold is 0.6 times its tt value, so stage 3's drop falls to 0.20 V there and ΔI/I reaches 0.75. Degeneration then leaves about 7% compression at full scale. Raising the drop helps only while fast_hot, where the same current is 1.6 times larger, leaves stage 3's input devices out of triode. A wide stage 3 device linearises better when cold but has too little V_GS for headroom when hot, and a narrow one the reverse.
+
+Fix: attempt 3 is kept, met at three corners. The row stays in signoff/pending. Closing it needs stage 3's drop to vary less over the corners than the constant-gm current does, which changes the plan's bias rule and is left for the issue that closes the corners.
+
+## 11 Residual offset of 519 µV at 105 °C
+
+Symptom: the offset row gave 519 µV (mean magnitude plus three sigma) at 105 °C against 600 µV.
+
+Cause: the follower's V_GS and its sink current are not cancelled by any auto-zero. Its block bench gave 1.3 mV and 1.4 mV of output sigma from the followers (18 µm² each) and the sinks (three 4 µm² units a side). The kit's follower mismatch worked out near 6.5 mV·µm, not the 3.9 mV·µm of the budget.
+
+Fix: followers of 9/4 µm (36 µm²) and sinks of four times the area. The row now gives 294 µV at 105 °C and 228 µV at -40 °C.
+
+## 12 Longer sink devices drew 50% more current
+
+Symptom: with sinks of 6/6 µm (the unit's W/L at nine times its area), active power at tt rose from 234 µW to 252 µW.
+
+Cause: long devices in this kit have a lower threshold, so at the same W/L and V_GS a 6 µm device carries about 50% more than the 2 µm unit (7.8 µA against 5.2 µA at tt, 0.4 V drain).
+
+Fix: each unit of a sink is two series pairs of 2/2 µm devices in parallel, which carries the unit's current within 5% at every corner at four times its area.
+
+## 13 Gain fell below 13 V/V at slow_hot with a larger follower
+
+Symptom: with 12/5 µm followers, gain fell 3.5% to 12.95 V/V at slow_hot and the function span to 387 mV.
+
+Cause: the follower's gate capacitance loads the clamp node and lowers the clamp divider.
+
+Fix: followers of 9/4 µm, and stage 1's load raised from 9.5 to 9.8 kΩ. Gain is 13.57 V/V at slow_hot.
+
+## 14 azloop transient stopped with 'timestep too small'
+
+Symptom: the release transient of the azloop bench stopped at 4 ps at tt.
+
+Cause: the 1 GH and 1 F elements that break the loop for the AC run stay in the circuit for the transient.
+
+Fix: they are set to 1 nH and 1 aF by alterparam before the transient.
+
+## 15 Sample-instant noise gain of 11 V/V instead of 15.5 V/V
+
+Symptom: the sample-configuration .noise run referred its output with a gain of 11.1 V/V, where the transfer bench gave about 15.5 V/V at 105 °C.
+
+Cause: with AZC open the clamp nodes float, so the operating point left them wherever leakage put them, and the followers ran away from their track level. The same holds for the stage 1 gates with AZ1 open.
+
+Fix: 1 GH from each clamp node to VCLAMP and from each gate to its drain holds the operating point and leaves the nodes floating above 1 kHz, without adding noise.
+
+## 16 Noise deck stopped on an undefined parameter
+
+Symptom: ngspice stopped with 'Undefined parameter [clamp]'.
+
+Cause: the deck's parameter had the name of the subcircuit clamp.
+
+Fix: the parameter is named clamp_closed.
