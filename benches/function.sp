@@ -48,6 +48,15 @@ echo "held_neg_mv = $&held_neg_mv"
 echo "span_mv = $&span"
 echo "gain = $&gain"
 
+* ---- droop over the read window, which ends 1 us after power-down ------------------------------
+meas tran t_window_end when v(VALID)=0.5 fall=1
+let t_first = t_valid1 + 50n
+let t_last = t_window_end - 2n
+meas tran held_first find vout at=$&t_first
+meas tran held_last find vout at=$&t_last
+let droop = (held_last - held_first)*1e6
+echo "window_droop_uv = $&droop"
+
 * ---- active power from clamp release to hold --------------------------------------------------
 meas tran t_clamp when v(AZC_IN)=0.5 fall=1
 meas tran t_hold  when v(TRK_IN)=0.5 fall=1
