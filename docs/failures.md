@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives the symptom, the cause and the fix, in the order they were met.
+Each entry gives the symptom, the cause and the fix, in the order they were met. Every figure is from schematics. Unless an entry names another run, its figures come from `signoff sim signoff/giraz.toml` of the bench it names, as the design stood at the time. A core bench or block bench is a deck run while designing, outside the project, and is not kept.
 
 ## 1 Chain gain 40% short of budget
 
@@ -86,7 +86,7 @@ Symptom: the transfer bench missed the 1% linearity row at slow_cold, and at fir
 
 Cause: stage 3 must swing ±150 mV a side at full scale, so its share of current steering ΔI/I is its swing over its load drop. Every tail follows the constant-gm current, which at slow_cold is 0.6 times its tt value, so stage 3's drop falls to 0.20 V there and ΔI/I reaches 0.75. Degeneration then leaves about 7% compression at full scale. Raising the drop helps only while fast_hot, where the same current is 1.6 times larger, leaves stage 3's input devices out of triode. A wide stage 3 device linearises better when cold but has too little V_GS for headroom when hot, and a narrow one the reverse.
 
-Fix: attempt 3 is kept, met at three corners. The row stays in signoff/pending. Closing it needs stage 3's drop to vary less over the corners than the constant-gm current does, which changes the plan's bias rule and is left for the issue that closes the corners.
+Fix: attempt 3 is kept, met at three corners. The row stays in signoff/pending. Closing it needs stage 3's drop to vary less over the corners than the constant-gm current does, which changes the rule that every tail follows the constant-gm current and is left for the work that closes the corners.
 
 ## 11 Residual offset of 519 µV at 105 °C
 

@@ -9,11 +9,11 @@ The macro is split where the signal changes impedance or timing, so that each bl
 | bias | circuits/bias.spice | constant-gm core, rppd R_B of 9.9 kΩ, latch start-up, power-down switches | 19.8 µA |
 | drv | circuits/drv.spice | true and complement buffers for the six phases, minimum length | switching only |
 | insw | circuits/insw.spice | NMOS ZERO and SIG switches with half-size dummies | none |
-| stage1 | circuits/stage1.spice | NMOS pair, 9.5 kΩ loads, 85 µA tail, PMOS auto-zero switches | 85 µA |
+| stage1 | circuits/stage1.spice | NMOS pair, 9.8 kΩ loads, 85 µA tail, PMOS auto-zero switches | 85 µA |
 | stage2 | circuits/stage2.spice | degenerated NMOS pair, split 10 µA tails | 20 µA |
 | stage3 | circuits/stage3.spice | degenerated NMOS pair, split 15 µA tails | 30 µA |
 | clamp | circuits/clamp.spice | 1 pF clamp capacitors, PMOS switches to VCLAMP | none |
-| sfsh | circuits/sfsh.spice | NMOS followers, 15 µA sinks, bootstrapped hold switches, C_H | 35.7 µA |
+| sfsh | circuits/sfsh.spice | NMOS followers, 15 µA sinks, bootstrapped hold switches, C_H, boost reference | 35.7 µA |
 | core | circuits/core.spice | C_IN, the three stages and the clamp | |
 | giraz | circuits/giraz.spice | every analog block, with estimated wire loads | |
 
@@ -21,7 +21,7 @@ The sequencer (rtl/giraz_seq.sv) runs beside the analog part in every whole-macr
 
 ## 2 Gain split
 
-Each stage inverts, so stage 3 is crossed to the clamp capacitors, and OUTP − OUTN = +G·(INP − INN). Stage 1 is a plain pair whose gain is gm·R_L, because it runs in unity feedback during auto-zero and must stay stable there. Stages 2 and 3 are degenerated through a resistor between split tails. That resistor carries no DC current, so degeneration costs no headroom. The input devices of stages 2 and 3 are narrow, so that their V_GS (0.3 to 0.4 V) leaves the next stage's input device out of triode at full scale at fast_hot.
+Each stage inverts, so stage 3 is crossed to the clamp capacitors, and OUTP − OUTN = +G·(INP − INN). Stage 1 is a plain pair whose gain is gm·R_L, because it runs in unity feedback during auto-zero and must stay stable there. Stages 2 and 3 are degenerated through a resistor between split tails. That resistor carries no DC current, so degeneration costs no headroom. Stage 2's input devices are narrow, for a V_GS that keeps their own V_DS at full scale at fast_hot. Stage 3's are sized between that need and its linearity when cold, which still misses the linearity limit at slow_cold (docs/failures.md, entry 10).
 
 ## 3 Currents
 
