@@ -51,6 +51,7 @@ Every figure below comes from one run of `signoff run signoff/giraz.toml` on the
 | sleep_current | at most 1 µA | 0.354 µA (0.131 µA transistors, 0.223 µA sequencer estimate) | fast_hot | met |
 | startup, bias within 1% | at most 800 ns | 134 to 160 ns | all four | met |
 | stability, AZ loop phase margin | at least 60° | 97.5 to 99.7° | all four | met |
+| seq_cases (project row), failed sequencer checks | 0 | 0 | Icarus | met |
 | model_gain, model_power | | not built | | open |
 | seq_bench, seq_reset, flow rows | | not built | | open |
 
@@ -63,8 +64,11 @@ The benches also print figures for the design review (doc/design_review.rst). Th
 | hold switch, largest voltage between two terminals | 1.45 to 1.55 V | all four |
 | smallest V_DS − V_DSAT of the input devices at ±15 mV (rule: 50 mV) | 131 mV slow_cold, 49 mV tt, 37 mV slow_hot, −30 mV fast_hot (stage 3) | all four |
 | sequencer sleep share, Liberty estimate | 0.198 µA clock gate, 0.025 µA leakage | fast_hot |
+| held output droop over the read window | 0.1 to 0.3 µV | all four |
 
-signoff/pending lists every row that is not met or not built, with its best figure and reason. Nothing else is skipped.
+signoff/pending lists every row that is not met or not built, with its best figure and reason. Nothing else is skipped. The figure below shows the seven held outputs of the transfer bench at each corner and their deviation from the best-fit line. It is written by docs/plot_transfer.py from the same run.
+
+![transfer](docs/transfer.png)
 
 ## 4 Use
 
@@ -85,16 +89,17 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 
 | bench | runs | seconds per run | seconds in all |
 |---|---|---|---|
-| function | 4 | 59 | 236 |
-| transfer | 4 | 135 | 542 |
-| offset | 60 | 21 | 1272 |
-| noise | 3 | 6 | 18 |
-| wakeup | 4 | 67 | 268 |
-| sleep | 1 | 80 | 80 |
-| startup | 4 | 9 | 37 |
-| azloop | 4 | 8 | 35 |
+| function | 4 | 46 | 185 |
+| transfer | 4 | 104 | 419 |
+| offset | 60 | 16 | 1011 |
+| noise | 3 | 5 | 17 |
+| wakeup | 4 | 56 | 225 |
+| sleep | 1 | 65 | 65 |
+| startup | 4 | 9 | 36 |
+| azloop | 4 | 6 | 27 |
+| seqcases | 1 | under 1 | under 1 |
 
-The whole sign-off run took 5 min 40 s of wall time and 40 min of CPU time. The CI run's wall time is printed at its end.
+The whole sign-off run took 4 min 32 s of wall time and 33 min of CPU time. A whole CI run on a clean clone, with the Python packages installed, took 375 s of wall time before the seqcases bench was added; each CI run prints its own wall time at its end.
 
 ## 6 Files
 
