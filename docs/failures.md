@@ -135,3 +135,27 @@ Symptom: ngspice stopped with 'Undefined parameter [clamp]'.
 Cause: the deck's parameter had the name of the subcircuit clamp.
 
 Fix: the parameter is named clamp_closed.
+
+## 17 Hold switch on-resistance above 8 kΩ at slow_cold
+
+Symptom: with the bootstrap capacitor charged to VDD less one PMOS diode drop, a 4 µm hold switch showed more than 8 kΩ at slow_cold in the sfsh block bench.
+
+Cause: that drop tracks the wrong way. At slow_cold VDD − V_SG is only 0.53 V, while charging to the full VDD would put 1.97 V between gate and bulk at fast_hot.
+
+Fix: the capacitor is charged to two diode drops from a reference shared by both sides, 0.95 V at slow_cold and 0.73 V at fast_hot.
+
+## 18 Slow settling tail of the held output at fast_hot
+
+Symptom: about 0.3 mV was left to settle 600 ns after TRK closed at fast_hot, in the sfsh block bench.
+
+Cause: at fast_hot the bootstrap top plate ends below VDD, so the single charging PMOS, gated by the switch gate, leaked about 100 nA through the bootstrap capacitor into the switch input.
+
+Fix: a second PMOS gated by TRK in series. The error is now 3.4 µV or less.
+
+## 19 Kit cell model rejected by Icarus
+
+Symptom: Icarus 13 stopped on the kit's standard-cell Verilog with 68 messages about ifnone with an edge-sensitive path.
+
+Cause: Icarus does not support those specify entries, and it ignores path delays anyway.
+
+Fix: rtl/Makefile.inc builds a copy of the model without the two-line ifnone entries, and the sequencer is compiled against that copy.
