@@ -75,7 +75,7 @@ Findings of the first review
 Cases of the second review
 ==========================
 
-These cases came from a second reading of the plan. Each was checked against the sequencer with its Icarus self-check (not committed yet) or by reading the design.
+These cases came from a second reading of the plan. The sequencer cases are checked cycle by cycle in Icarus by tests/seq/tb_seq.sv, which the project row seq_cases runs in CI (0 failed checks). With the fix of S2 removed from the sequencer it reported 62 failed checks, and with the fix of S4 removed, 5 (runs outside CI, on copies).
 
 .. list-table::
    :header-rows: 1
@@ -88,11 +88,11 @@ These cases came from a second reading of the plan. Each was checked against the
    * - S1
      - VALID stays high long after the held output may have drooped.
      - The sequencer stays clocked for 10 cycles after PD and drops VALID at cycle 29, 1 µs after power-down, which is the guaranteed hold time. The port table states the read window.
-     - The sequencer's Icarus self-check (VALID falls at cycle 29). The sleep bench reads VALID's fall. Droop at the window's end is measured in the sfsh block bench: 0.39 µV at fast_hot.
+     - seq_cases (VALID falls at cycle 29). The function bench prints the held output's droop from hold to the end of the window: 0.1 to 0.3 µV over the four corners.
    * - S2
      - The first START after reset is lost because the reset synchroniser has no clock.
      - The clock gate is enabled while the synchronised reset is still asserted.
-     - The Icarus self-check with a single one-cycle START 5 cycles after RST_N rises. The logic's own bench in CI is not built yet.
+     - seq_cases, with a single one-cycle START 5 cycles after RST_N rises.
    * - S3
      - An ADC that connects its capacitor at VALID divides the held signal.
      - TRK is a macro port, the ADC's acquire signal, and the port table states that the 2 pF stays connected from TRK rising until the result is read.
@@ -100,4 +100,4 @@ These cases came from a second reading of the plan. Each was checked against the
    * - S4
      - Releasing KEEP between conversions can leave the macro awake.
      - KEEP low while awake and idle, with no START, asserts PD and closes the clock gate.
-     - The Icarus self-check with KEEP falling between conversions.
+     - seq_cases, with KEEP falling between conversions and inside the read window.
