@@ -48,47 +48,23 @@ set num_threads=1
 
 * ---- clamp instant -------------------------------------------------------------------
 op
-let tk = v(TKELVIN)
-set kelvin = $&tk
+let kelvin = v(TKELVIN)
+echo "temperature_k = $&kelvin"
 ac dec 20 10k 10k
 let gain = mag(v(CLDIFF))
-set gain_clamp = $&gain
+echo "gain_clamp = $&gain"
 noise v(CLDIFF) VSP dec 40 1k 10g
 setplot noise1
-let f = frequency
-let np = length(f)
-let wgt = (2*pi*f*800n)^2/2
-let wgt = wgt*(wgt lt 1) + (wgt ge 1)
-let psd = onoise_spectrum^2*wgt
-let area = (psd[1,np-1] + psd[0,np-2])/2*(f[1,np-1] - f[0,np-2])
-let referred = sqrt(mean(area)*length(area))/$gain_clamp*1e6
-set clamp_uv = $&referred
+wrdata noise_clamp.txt onoise_spectrum
 
 * ---- sample instant ------------------------------------------------------------------
 alterparam clamp_closed=0
 reset
 ac dec 20 10k 10k
 let gain = mag(v(OUTDIFF))
-set gain_sample = $&gain
+echo "gain_sample = $&gain"
 noise v(OUTDIFF) VSP dec 40 1k 10g
 setplot noise3
-let f = frequency
-let np = length(f)
-let wgt = (2*pi*f*800n)^2/2
-let wgt = wgt*(wgt lt 1) + (wgt ge 1)
-let psd = onoise_spectrum^2*wgt
-let area = (psd[1,np-1] + psd[0,np-2])/2*(f[1,np-1] - f[0,np-2])
-let referred = sqrt(mean(area)*length(area))/$gain_sample*1e6
-set sample_uv = $&referred
-
-* ---- kT/C of C_CL and of C_H with the ADC load, both sides -----------------------------
-let ktc = sqrt(2*1.380649e-23*$kelvin*(1/(1p*$gain_clamp^2) + 1/(3p*$gain_sample^2)))*1e6
-let total = sqrt($clamp_uv^2 + $sample_uv^2 + ktc^2)
-echo "gain_clamp = $gain_clamp"
-echo "gain_sample = $gain_sample"
-echo "clamp_uv = $clamp_uv"
-echo "sample_uv = $sample_uv"
-echo "ktc_uv = $&ktc"
-echo "input_uv = $&total"
+wrdata noise_sample.txt onoise_spectrum
 .endc
 .end
