@@ -99,7 +99,7 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 | azloop | 4 | 6 | 27 |
 | seqcases | 1 | under 1 | under 1 |
 
-The whole sign-off run took 4 min 32 s of wall time and 33 min of CPU time. A whole CI run on a clean clone, including the Python package installs, took 374 s of wall time; each CI run prints its own wall time at its end.
+The whole sign-off run took 4 min 32 s of wall time and 33 min of CPU time. A whole CI run on a clean clone, including the Python package installs, took 431 s of wall time; each CI run prints its own wall time at its end.
 
 ## 6 Files
 
