@@ -101,6 +101,8 @@ echo "in_6_mv = 15"
 echo "out_6_mv = $&held_mv"
 
 * ---- headroom of the input devices at full scale, just before hold ---------------------------
+* Written out device by device, because ngspice does not expand a foreach
+* variable inside an @ device name.
 let t_neg = t_valid0 - 20n
 let t_pos = t_valid6 - 20n
 let margin_mv = 1000
