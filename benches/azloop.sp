@@ -8,7 +8,7 @@
 VDD  VDD  0 {vdd}
 VPD  PD   0 0
 VPDB PD_B 0 {vdd}
-XB   VDD 0 PD PD_B NB bias
+XB   VDD 0 PD PD_B NB PB bias
 
 * ---- loop broken at the gates -----------------------------------------------------------
 * The stage's own AZ1 switches are held open, and bench copies of them close the loop

@@ -20,7 +20,7 @@ XN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .subckt loaded_bias VDD VSS PD_IN IUNIT
 XI1    PD_IN PD_B VDD VSS bench_inverter
 XI2    PD_B  PD   VDD VSS bench_inverter
-XB     VDD VSS PD PD_B NB bias
+XB     VDD VSS PD PD_B NB PB bias
 XMU    UD    NB   US  VSS sg13_lv_nmos w=2u  l=2u    as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMFU   US    PD_B VSS VSS sg13_lv_nmos w=1u  l=0.13u as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 VUNIT  IUNIT UD   0

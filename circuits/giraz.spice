@@ -5,11 +5,11 @@
 .subckt giraz VDD VSS INP INN VCLAMP OUTP OUTN PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN
 
 * ---- blocks ------------------------------------------------------------------
-XB   VDD VSS PD PD_B NB bias
+XB   VDD VSS PD PD_B NB PB bias
 XD   VDD VSS PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN
 +    PD PD_B AZ1 AZ1_B AZC AZC_B ZERO ZERO_B SIG SIG_B TRK TRK_B drv
 XI   INP INN AP AN ZERO ZERO_B SIG SIG_B VSS insw
-XC   AP AN XP XN VCLAMP NB AZ1 AZ1_B AZC AZC_B PD_B VDD VSS core
+XC   AP AN XP XN VCLAMP NB PB AZ1 AZ1_B AZC AZC_B PD_B VDD VSS core
 XS   XP XN OUTP OUTN NB TRK TRK_B PD_B VDD VSS sfsh
 
 * ---- estimated wire loads ---------------------------------------------------------

@@ -2,7 +2,7 @@
 * stage3.spice: degenerated pair driving the clamp
 * ============================================================================
 
-.subckt stage3 VDD VSS D2P D2N D3P D3N NB PD_B
+.subckt stage3 VDD VSS D2P D2N D3P D3N NB PB PD_B
 
 * ---- input pair --------------------------------------------------------------
 * wide enough for degeneration to dominate when cold, narrow enough for V_GS to
