@@ -55,7 +55,7 @@ Every figure below comes from one run of `signoff run signoff/giraz.toml` on the
 | model_gain, model_power | | not built | | open |
 | seq_bench, seq_reset, flow rows | | not built | | open |
 
-The benches also print figures for the design review (doc/design_review.rst). The table below gives them from the same run.
+The benches also print figures for the design review (docs/design_review.rst). The table below gives them from the same run.
 
 | figure | result | corners |
 |---|---|---|
@@ -111,4 +111,4 @@ The whole sign-off run took 4 min 32 s of wall time and 33 min of CPU time. A wh
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | unit tests of the post scripts |
 | docs/ | design notes and the design failures met |
-| doc/design_review.rst | the review findings with their fixes and results |
+| docs/design_review.rst | the review findings with their fixes and results |
