@@ -10,13 +10,13 @@ XM2P D2P D1P S2P VSS sg13_lv_nmos w=6u  l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=
 XM2N D2N D1N S2N VSS sg13_lv_nmos w=6u  l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * ---- degeneration -------------------------------------------------------------
-* 17.7 kOhm between sources, for a gain near 1.95
-XRS  S2P S2N VSS rppd w=0.5u l=34u
+* 22.8 kOhm between sources, gain near 1.86
+XRS  S2P S2N VSS rppd w=0.5u l=44.6u
 
 * ---- loads -------------------------------------------------------------------
-* 36 kOhm, a 0.36 V drop
-XRLP VDD D2P VSS rppd w=0.5u l=69u
-XRLN VDD D2N VSS rppd w=0.5u l=69u
+* 38.7 kOhm, a 0.39 V drop, which lifts stage 3's sources for its headroom at fast_hot
+XRLP VDD D2P VSS rppd w=0.5u l=75.9u
+XRLN VDD D2N VSS rppd w=0.5u l=75.9u
 
 * ---- split tails -------------------------------------------------------------
 * two units a side, 10 uA

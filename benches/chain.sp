@@ -1,0 +1,198 @@
+chain: gain, drops, linearity and headroom of stages 1 to 3
+* ============================================================================
+* chain.sp: stage-by-stage DC transfer of the amplifier chain
+* ============================================================================
+
+.include circuits/bias.spice
+.include circuits/stage1.spice
+.include circuits/stage2.spice
+.include circuits/stage3.spice
+.include circuits/clamp.spice
+
+* ---- supply, bias and phases ------------------------------------------------
+VDD   VDD        0 {vdd}
+VPD   PD         0 0
+VPDB  PD_B       0 {vdd}
+VCL   VCLAMP     0 {vclamp}
+VAZC  AZC        0 {vdd}
+VAZCB AZC_B      0 0
+VAZO  AZ1_OPEN   0 0
+VAZOB AZ1_B_OPEN 0 {vdd}
+VAZS  AZ1_SHUT   0 {vdd}
+VAZSB AZ1_B_SHUT 0 0
+XB    VDD 0 PD PD_B NB PB bias
+
+* ---- auto-zero replica ------------------------------------------------------
+* A second stage 1 with AZ1 closed gives the gate common mode that the chain's own
+* auto-zero would store on C_IN.
+XR    VDD 0 GRP GRN DRP DRN NB AZ1_SHUT AZ1_B_SHUT PD_B stage1
+
+* ---- gate drive -------------------------------------------------------------
+* VDIF is half the differential gate voltage, 0.86 times half the shunt voltage
+VCM   CM    0  0.6
+VDIF  GP    CM 0
+EGN   GN    CM GP CM -1
+
+* ---- chain, loaded as in the core -------------------------------------------
+X1    VDD 0 GP  GN  D1P D1N NB AZ1_OPEN AZ1_B_OPEN PD_B stage1
+X2    VDD 0 D1P D1N D2P D2N NB PD_B stage2
+X3    VDD 0 D2P D2N D3P D3N NB PB PD_B stage3
+X4    D3P D3N XP XN VCLAMP AZC AZC_B VDD clamp
+CW1P  D1P   0 8f
+CW1N  D1N   0 8f
+CW2P  D2P   0 8f
+CW2N  D2N   0 8f
+CW3P  D3P   0 10f
+CW3N  D3N   0 10f
+CXP   XP    0 80f
+CXN   XN    0 80f
+
+.control
+set num_threads=1
+
+* ---- gate common mode from the replica --------------------------------------
+op
+let vcm_az = v(drp)
+echo "vcm_az = $&vcm_az"
+alter vcm dc = $&vcm_az
+
+* ---- seven points, -15 to +15 mV at the shunt -------------------------------
+save v(vdd) v(gp) v(gn) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
+save @n.x1.xmt.nsg13_lv_nmos[vds] @n.x1.xmt.nsg13_lv_nmos[vdss]
+save @n.x2.xmtp.nsg13_lv_nmos[vds] @n.x2.xmtp.nsg13_lv_nmos[vdss]
+save @n.x2.xmtn.nsg13_lv_nmos[vds] @n.x2.xmtn.nsg13_lv_nmos[vdss]
+save @n.x3.xmtp.nsg13_lv_nmos[vds] @n.x3.xmtp.nsg13_lv_nmos[vdss]
+save @n.x3.xmtn.nsg13_lv_nmos[vds] @n.x3.xmtn.nsg13_lv_nmos[vdss]
+save @n.x2.xm2p.nsg13_lv_nmos[vds] @n.x2.xm2p.nsg13_lv_nmos[vdss]
+save @n.x2.xm2n.nsg13_lv_nmos[vds] @n.x2.xm2n.nsg13_lv_nmos[vdss]
+save @n.x3.xm3p.nsg13_lv_nmos[vds] @n.x3.xm3p.nsg13_lv_nmos[vdss] @n.x3.xm3p.nsg13_lv_nmos[ids]
+save @n.x3.xm3n.nsg13_lv_nmos[vds] @n.x3.xm3n.nsg13_lv_nmos[vdss] @n.x3.xm3n.nsg13_lv_nmos[ids]
+save @n.x3.xmbp.nsg13_lv_pmos[vds] @n.x3.xmbp.nsg13_lv_pmos[vdss] @n.x3.xmbp.nsg13_lv_pmos[ids]
+save @n.x3.xmbn.nsg13_lv_pmos[vds] @n.x3.xmbn.nsg13_lv_pmos[vdss] @n.x3.xmbn.nsg13_lv_pmos[ids]
+dc vdif -6.45m 6.45m 2.15m
+
+* ---- gain and seven-point deviation of each stage ---------------------------
+* Stage 4 stands for the whole chain, gates to stage 3. Gains are printed positive,
+* and each deviation is in % of the fit's output at the +15 mV point.
+let gate = v(gp) - v(gn)
+let out1 = v(d1p) - v(d1n)
+let out2 = v(d2p) - v(d2n)
+let out3 = v(d3p) - v(d3n)
+foreach stage 1 2 3 4
+  if $stage eq 1
+    let x = gate
+    let y = out1
+  end
+  if $stage eq 2
+    let x = out1
+    let y = out2
+  end
+  if $stage eq 3
+    let x = out2
+    let y = out3
+  end
+  if $stage eq 4
+    let x = gate
+    let y = out3
+  end
+  let mean_x = mean(x)
+  let mean_y = mean(y)
+  let slope = mean((x - mean_x) * (y - mean_y)) / mean((x - mean_x) * (x - mean_x))
+  let fit = mean_y + slope * (x - mean_x)
+  let full_scale = abs(fit[6])
+  let deviation = 100 * vecmax(abs(y - fit)) / full_scale
+  let gain = abs(slope)
+  if $stage eq 1
+    echo "gain1 = $&gain"
+    echo "inl1_pct = $&deviation"
+  end
+  if $stage eq 2
+    echo "gain2 = $&gain"
+    echo "inl2_pct = $&deviation"
+  end
+  if $stage eq 3
+    echo "gain3 = $&gain"
+    echo "inl3_pct = $&deviation"
+  end
+  if $stage eq 4
+    echo "gain = $&gain"
+    echo "inl_pct = $&deviation"
+  end
+end
+
+* ---- load drops at zero input -----------------------------------------------
+let drop = v(vdd) - (v(d1p) + v(d1n)) / 2
+let drop1 = drop[3]
+echo "drop1 = $&drop1"
+let drop = v(vdd) - (v(d2p) + v(d2n)) / 2
+let drop2 = drop[3]
+echo "drop2 = $&drop2"
+let drop = v(vdd) - (v(d3p) + v(d3n)) / 2
+let drop3 = drop[3]
+echo "drop3 = $&drop3"
+
+* ---- stage 3 current steering at full scale ---------------------------------
+let current = @n.x3.xm3p.nsg13_lv_nmos[ids]
+let steer_p = max(abs(current[0] - current[3]), abs(current[6] - current[3])) / current[3]
+let current = @n.x3.xm3n.nsg13_lv_nmos[ids]
+let steer_n = max(abs(current[0] - current[3]), abs(current[6] - current[3])) / current[3]
+let steer = max(steer_p, steer_n)
+echo "didi3 = $&steer"
+let current = @n.x3.xmbp.nsg13_lv_pmos[ids] / @n.x3.xm3p.nsg13_lv_nmos[ids]
+let share = current[3]
+echo "bleed_share = $&share"
+
+* ---- input device headroom at full scale, stages 2 and 3 --------------------
+* Written out device by device, because ngspice does not expand a foreach variable
+* inside an @ device name.
+let margin = 1
+let headroom = @n.x2.xm2p.nsg13_lv_nmos[vds] - @n.x2.xm2p.nsg13_lv_nmos[vdss]
+let margin = min(margin, min(headroom[0], headroom[6]))
+let headroom = @n.x2.xm2n.nsg13_lv_nmos[vds] - @n.x2.xm2n.nsg13_lv_nmos[vdss]
+let margin = min(margin, min(headroom[0], headroom[6]))
+let margin2 = margin
+let margin = 1
+let headroom = @n.x3.xm3p.nsg13_lv_nmos[vds] - @n.x3.xm3p.nsg13_lv_nmos[vdss]
+let margin = min(margin, min(headroom[0], headroom[6]))
+let headroom = @n.x3.xm3n.nsg13_lv_nmos[vds] - @n.x3.xm3n.nsg13_lv_nmos[vdss]
+let margin = min(margin, min(headroom[0], headroom[6]))
+let margin3 = margin
+let margin_mv = 1000 * min(margin2, margin3)
+let margin2_mv = 1000 * margin2
+let margin3_mv = 1000 * margin3
+echo "vds_margin2_mv = $&margin2_mv"
+echo "vds_margin3_mv = $&margin3_mv"
+echo "vds_margin_mv = $&margin_mv"
+
+* ---- tail headroom at zero input --------------------------------------------
+let headroom = @n.x1.xmt.nsg13_lv_nmos[vds] - @n.x1.xmt.nsg13_lv_nmos[vdss]
+let tail1 = headroom[3]
+let headroom = @n.x2.xmtp.nsg13_lv_nmos[vds] - @n.x2.xmtp.nsg13_lv_nmos[vdss]
+let tail2 = headroom[3]
+let headroom = @n.x2.xmtn.nsg13_lv_nmos[vds] - @n.x2.xmtn.nsg13_lv_nmos[vdss]
+let tail2 = min(tail2, headroom[3])
+let headroom = @n.x3.xmtp.nsg13_lv_nmos[vds] - @n.x3.xmtp.nsg13_lv_nmos[vdss]
+let tail3 = headroom[3]
+let headroom = @n.x3.xmtn.nsg13_lv_nmos[vds] - @n.x3.xmtn.nsg13_lv_nmos[vdss]
+let tail3 = min(tail3, headroom[3])
+let margin_mv = 1000 * tail1
+echo "tail_margin1_mv = $&margin_mv"
+let margin_mv = 1000 * tail2
+echo "tail_margin2_mv = $&margin_mv"
+let margin_mv = 1000 * tail3
+echo "tail_margin3_mv = $&margin_mv"
+let margin_mv = 1000 * min(tail1, min(tail2, tail3))
+echo "tail_margin_mv = $&margin_mv"
+
+* ---- bleed headroom at full scale -------------------------------------------
+* The model reports V_SD and V_SDSAT of the PMOS as positive numbers.
+let margin = 1
+let headroom = @n.x3.xmbp.nsg13_lv_pmos[vds] - @n.x3.xmbp.nsg13_lv_pmos[vdss]
+let margin = min(margin, min(headroom[0], headroom[6]))
+let headroom = @n.x3.xmbn.nsg13_lv_pmos[vds] - @n.x3.xmbn.nsg13_lv_pmos[vdss]
+let margin = min(margin, min(headroom[0], headroom[6]))
+let margin_mv = 1000 * margin
+echo "bleed_margin_mv = $&margin_mv"
+
+.endc
+.end
