@@ -36,7 +36,7 @@ XMF3 T3F  VDD  0   0 sg13_lv_nmos w=3u l=0.13u   as=1.02p ad=1.02p ps=6.68u pd=6
 
 * ---- first guess ------------------------------------------------------------------------
 * The core also has a solution at zero current, which a plain operating point can find.
-.nodeset v(NB)=0.4 v(PB)={vdd-0.55} v(D1P)={vdd-0.42} v(D1N)={vdd-0.42} v(GP)={vdd-0.42} v(GN)={vdd-0.42}
+.nodeset v(NB)=0.4 v(xb.pmirror)={vdd-0.55} v(D1P)={vdd-0.42} v(D1N)={vdd-0.42} v(GP)={vdd-0.42} v(GN)={vdd-0.42}
 
 .control
 set num_threads=1
@@ -46,7 +46,7 @@ set num_threads=1
 * NB current is read from the bias's own copy device, so the deck runs on schematics.
 op
 let nb = abs(@n.xb.xmpn.nsg13_lv_pmos[ids])
-let core = @n.xb.xm1.nsg13_lv_nmos[ids]
+let core = 2*@n.xb.xm1a.nsg13_lv_nmos[ids]
 let tail1 = i(VS1)
 let tail3 = i(VT3)
 set nb_corner = $&nb
@@ -73,7 +73,7 @@ foreach device xmpb xmpn xmpcb xmpcn
   let margin = @n.xb.{$device}.nsg13_lv_pmos[vds] - @n.xb.{$device}.nsg13_lv_pmos[vdss]
   let headroom = min(headroom, margin)
 end
-foreach device xmc2 xm2a
+foreach device xmc2 xm2a1
   let margin = @n.xb.{$device}.nsg13_lv_nmos[vds] - @n.xb.{$device}.nsg13_lv_nmos[vdss]
   let headroom = min(headroom, margin)
 end

@@ -11,7 +11,7 @@ XM2N D2N D1N S2N VSS sg13_lv_nmos w=6u  l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=
 
 * ---- degeneration -------------------------------------------------------------
 * 22.8 kOhm between sources, gain near 1.86
-XRS  S2P S2N VSS rppd w=0.5u l=44.6u
+XRS  S2P S2N VSS rppd w=0.5u l=37.9u
 
 * ---- loads -------------------------------------------------------------------
 * 38.7 kOhm, a 0.39 V drop, which lifts stage 3's sources for its headroom at fast_hot

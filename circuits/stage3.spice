@@ -22,8 +22,8 @@ XRLN VDD D3N VSS rppd w=0.5u l=77.7u
 * ---- bleed -------------------------------------------------------------------
 * 1.25 units of the bias PMOS mirror (4/1 um, 5 uA), about 40% of each tail.
 * It stays saturated at slow_cold only if the mirror's V_SDSAT is below 95 mV.
-XMBP D3P PB  VDD VDD sg13_lv_pmos w=5u l=1u         as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
-XMBN D3N PB  VDD VDD sg13_lv_pmos w=5u l=1u         as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+XMBP D3P PB  VDD VDD sg13_lv_pmos w=36u l=1u ng=4 as=7.65p ad=5.49p ps=47.4u pd=31.7u
+XMBN D3N PB  VDD VDD sg13_lv_pmos w=36u l=1u ng=4 as=7.65p ad=5.49p ps=47.4u pd=31.7u
 
 * ---- split tails -------------------------------------------------------------
 * three units a side, 15 uA
