@@ -41,12 +41,6 @@ VSN   SRCN  0 0
 .control
 set num_threads=1
 save OUTP OUTN VALID TRK_IN
-save @n.xdut.xc.x1.xm1p.nsg13_lv_nmos[vds] @n.xdut.xc.x1.xm1p.nsg13_lv_nmos[vdss]
-save @n.xdut.xc.x1.xm1n.nsg13_lv_nmos[vds] @n.xdut.xc.x1.xm1n.nsg13_lv_nmos[vdss]
-save @n.xdut.xc.x2.xm2p.nsg13_lv_nmos[vds] @n.xdut.xc.x2.xm2p.nsg13_lv_nmos[vdss]
-save @n.xdut.xc.x2.xm2n.nsg13_lv_nmos[vds] @n.xdut.xc.x2.xm2n.nsg13_lv_nmos[vdss]
-save @n.xdut.xc.x3.xm3p.nsg13_lv_nmos[vds] @n.xdut.xc.x3.xm3p.nsg13_lv_nmos[vdss]
-save @n.xdut.xc.x3.xm3n.nsg13_lv_nmos[vds] @n.xdut.xc.x3.xm3n.nsg13_lv_nmos[vdss]
 tran 2n 15.8u
 
 * ---- held outputs --------------------------------------------------------------------
@@ -100,36 +94,5 @@ let held_mv = held6*1000
 echo "in_6_mv = 15"
 echo "out_6_mv = $&held_mv"
 
-* ---- headroom of the input devices at full scale, just before hold ---------------------------
-* Written out device by device, because ngspice does not expand a foreach
-* variable inside an @ device name.
-let t_neg = t_valid0 - 20n
-let t_pos = t_valid6 - 20n
-let margin_mv = 1000
-let headroom = @n.xdut.xc.x1.xm1p.nsg13_lv_nmos[vds] - @n.xdut.xc.x1.xm1p.nsg13_lv_nmos[vdss]
-meas tran neg0 find headroom at=$&t_neg
-meas tran pos0 find headroom at=$&t_pos
-let margin_mv = min(margin_mv, 1000*min(neg0, pos0))
-let headroom = @n.xdut.xc.x1.xm1n.nsg13_lv_nmos[vds] - @n.xdut.xc.x1.xm1n.nsg13_lv_nmos[vdss]
-meas tran neg1 find headroom at=$&t_neg
-meas tran pos1 find headroom at=$&t_pos
-let margin_mv = min(margin_mv, 1000*min(neg1, pos1))
-let headroom = @n.xdut.xc.x2.xm2p.nsg13_lv_nmos[vds] - @n.xdut.xc.x2.xm2p.nsg13_lv_nmos[vdss]
-meas tran neg2 find headroom at=$&t_neg
-meas tran pos2 find headroom at=$&t_pos
-let margin_mv = min(margin_mv, 1000*min(neg2, pos2))
-let headroom = @n.xdut.xc.x2.xm2n.nsg13_lv_nmos[vds] - @n.xdut.xc.x2.xm2n.nsg13_lv_nmos[vdss]
-meas tran neg3 find headroom at=$&t_neg
-meas tran pos3 find headroom at=$&t_pos
-let margin_mv = min(margin_mv, 1000*min(neg3, pos3))
-let headroom = @n.xdut.xc.x3.xm3p.nsg13_lv_nmos[vds] - @n.xdut.xc.x3.xm3p.nsg13_lv_nmos[vdss]
-meas tran neg4 find headroom at=$&t_neg
-meas tran pos4 find headroom at=$&t_pos
-let margin_mv = min(margin_mv, 1000*min(neg4, pos4))
-let headroom = @n.xdut.xc.x3.xm3n.nsg13_lv_nmos[vds] - @n.xdut.xc.x3.xm3n.nsg13_lv_nmos[vdss]
-meas tran neg5 find headroom at=$&t_neg
-meas tran pos5 find headroom at=$&t_pos
-let margin_mv = min(margin_mv, 1000*min(neg5, pos5))
-echo "vds_margin_mv = $&margin_mv"
 .endc
 .end

@@ -15,19 +15,4 @@ X2   VDD VSS D1P D1N D2P D2N NB PD_B stage2
 X3   VDD VSS D2P D2N D3P D3N NB PB PD_B stage3
 X4   D3P D3N XP  XN  VCLAMP AZC AZC_B VDD clamp
 
-* ---- estimated wire loads ---------------------------------------------------------
-* dropped once the core is drawn and extracted
-CWAP AP  VSS 20f
-CWAN AN  VSS 20f
-CWGP GP  VSS 5f
-CWGN GN  VSS 5f
-CW1P D1P VSS 8f
-CW1N D1N VSS 8f
-CW2P D2P VSS 8f
-CW2N D2N VSS 8f
-CW3P D3P VSS 10f
-CW3N D3N VSS 10f
-CWXP XP  VSS 10f
-CWXN XN  VSS 10f
-
 .ends core

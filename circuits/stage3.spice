@@ -20,10 +20,11 @@ XRLP VDD D3P VSS rppd w=0.5u l=77.7u
 XRLN VDD D3N VSS rppd w=0.5u l=77.7u
 
 * ---- bleed -------------------------------------------------------------------
-* 1.25 units of the bias PMOS mirror (4/1 um, 5 uA), about 40% of each tail.
-* It stays saturated at slow_cold only if the mirror's V_SDSAT is below 95 mV.
-XMBP D3P PB  VDD VDD sg13_lv_pmos w=36u l=1u ng=4 as=7.65p ad=5.49p ps=47.4u pd=31.7u
-XMBN D3N PB  VDD VDD sg13_lv_pmos w=36u l=1u ng=4 as=7.65p ad=5.49p ps=47.4u pd=31.7u
+* 1.125 copies of the bias's bleed reference (32/1 um on one NB unit), about 40%
+* of each tail. Both run at 0.16 uA per square, because the bleed must stay
+* saturated at full scale at slow_cold, where V_SD is only drop3 less the swing.
+XMBP D3P PB  VDD VDD sg13_lv_pmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.6u  pd=38.3u
+XMBN D3N PB  VDD VDD sg13_lv_pmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.6u  pd=38.3u
 
 * ---- split tails -------------------------------------------------------------
 * three units a side, 15 uA

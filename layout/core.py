@@ -27,10 +27,10 @@ MOS = {
     "stage2.pair":       ( 6.0,   1.0,     2),
     "stage2.tail":       ( 4.0,   2.0,     2),
     "stage2.footer":     ( 2.0,   0.13,    1),
-    "stage3.pair":       ( 3.0,   0.25,    1),
+    "stage3.pair":       ( 4.0,   0.5,     1),
     "stage3.tail":       ( 6.0,   2.0,     3),
     "stage3.footer":     ( 3.0,   0.13,    1),
-    "stage3.bleed":      ( 5.0,   1.0,     1),
+    "stage3.bleed":      (36.0,   1.0,     6),
     "clamp.switch":      ( 2.0,   0.13,    1),
     "clamp.dummy":       ( 1.0,   0.13,    1),
 }
@@ -39,9 +39,9 @@ RES = {
     #  resistor             w       l
     "stage1.load":       (1.0,   37.0),
     "stage2.load":       (0.5,   75.9),
-    "stage2.degen":      (0.5,   39.1),
-    "stage3.load":       (0.5,   81.4),
-    "stage3.degen":      (0.5,   32.1),
+    "stage2.degen":      (0.5,   37.9),
+    "stage3.load":       (0.5,   77.7),
+    "stage3.degen":      (0.5,   35.9),
 }
 
 # ----------------------------------------------------------------------------
