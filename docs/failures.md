@@ -159,3 +159,123 @@ Symptom: Icarus 13 stopped on the kit's standard-cell Verilog with 68 messages a
 Cause: Icarus does not support those specify entries, and it ignores path delays anyway.
 
 Fix: rtl/Makefile.inc builds a copy of the model without the two-line ifnone entries, and the sequencer is compiled against that copy.
+
+## 20 Core current moved 2 to 3.4% with the supply
+
+Symptom: a first cascode-free core built of stage 1 fingers changed its current by 2 to 3.4% from 1.08 to 1.32 V (bias bench, block copy of the bias in a work folder), against the 2% rule.
+
+Cause: 0.5 µm devices move their threshold by about 37 mV per volt of drain, the PMOS mirror adds its own output conductance, and the constant-gm loop multiplies any mirror error by about 1.9.
+
+Fix: an NMOS cascode on the K side and low-voltage PMOS cascodes on every mirror branch. The core then moved 0.45 to 0.73%.
+
+## 21 Series-stacked 0.5 µm fingers were not copies of one finger
+
+Symptom: two 5/0.5 µm fingers in series, two such strings in parallel, needed 3 to 6.5 mV more V_GS than one finger at the same current (a characterisation deck in the work folder).
+
+Cause: short-channel effects do not scale when two short devices stand in series.
+
+Fix: short fingers are only ever put in parallel. The final core uses 2/2 µm units, where series strings of two are used on both sides of the core alike.
+
+## 22 Gain sigma of 2.55% with a 1:1 mirror on one-finger XM1
+
+Symptom: 100 mismatch samples of the bias bench gave 2.55% sigma of stage 1's gain.
+
+Cause: a single 2.5 µm² XM1 and the loop's gain on the pair's offset.
+
+Fix: the K side on a quarter of XM1's current (1.76%). The final core of long units in series pairs (16 µm² for XM1) gives the gain-spread row its figure.
+
+## 23 Headroom sigma of 16 to 18 mV in the PMOS cascode bias
+
+Symptom: the mirror's V_DS − V_DSAT at 1.08 V had a sigma of 16 to 18 mV, worst −2.6 mV, over mismatch samples of the bias bench.
+
+Cause: a 0.5 µm² sink and a 1.2 µm² diode set the PMOS cascode gate.
+
+Fix: a half-unit sink on NB and a 2.2/4 µm diode, sigma 3 mV.
+
+## 24 A density-matched core made the gain fall faster with temperature
+
+Symptom: with the core's gm-setting pair built of stage 1 fingers at stage 1's current density, the chain's gain was 1.34 times higher at slow_cold than at slow_hot and 1.38 at the fast corners (function bench, schematics), against 1.17 and 1.29 with the first core. The whole macro reached 18.52 V/V at fast_cold and 13.39 at fast_hot.
+
+Cause: a matched core holds stage 1's gm constant, but stage 1 still loses gain when hot through its output conductance (about 27% of its gain, 6.5% more when hot) and through its tail, which nears triode at slow_hot. The chain needs a current that rises faster with temperature than constant gm. Running the core at a lower density than stage 1 (two or four fingers at the same current) made it worse, 1.17 to 1.18 for stage 1 alone (chain bench).
+
+Fix: the core is built of long 2/2 µm units, four for XM1 as two series strings and 32 on the K side, so it runs denser than stage 1 and its current rises with temperature a little faster than constant gm needs. The chain bench then gives a cold-over-hot gain of 1.10 (slow) and 1.13 (fast), and the transfer bench 14.4 to 16.7 V/V over the five corners. The density rule of the plan is not followed, for this measured reason.
+
+## 25 Stacked cascode gate left the core in triode at slow_hot
+
+Symptom: with the denser core, XMPCB and XMC2 sat 80 mV below V_DSAT at 1.08 V at slow_hot (bias bench with device margins printed). Widening both NMOS cascodes three times gained only 30 mV. Removing the NMOS cascodes restored the margins but let the core move 3% with the supply.
+
+Cause: the cascode gate was a diode stacked on XM1, so CASCODE sat two gate voltages above ground, and the denser XM1 had the larger one.
+
+Fix: a replica branch at half the current (one string of XM1 with a diode at an eighth of XMC2's density on top) sets the cascode gate, and XMPCB drains straight into XM1. The smallest margin at 1.08 V is 3.5 mV at slow_hot and the core moves at most 0.33% with the supply.
+
+## 26 Stage 3 bleed in triode at slow_cold
+
+Symptom: stage 3's PMOS bleed had V_SD − V_SDSAT of −28 to −32 mV at full scale at slow_cold, and stage 3's own seven-point deviation was 0.84 to 0.93% (chain bench).
+
+Cause: any PMOS on the core's mirror gate has that mirror's V_SDSAT, 0.13 V at slow_cold, against a V_SD of drop3 less the swing, about 0.09 V. Channel length moved it by under 35 mV at the same density. Raising drop3 costs 2.2 times as much at fast_hot.
+
+Fix: the bias gives the bleed its own reference, a PMOS diode at 0.16 µA per square fed by one NB unit, and the bleeds copy it at the same density. The chain's deviation at slow_cold fell to 0.45% and the bleed margin to about 0 mV.
+
+## 27 Stage 3 input devices in triode at fast_hot
+
+Symptom: −33 mV of V_DS − V_DSAT at full scale at fast_hot (chain bench).
+
+Cause: V_GS − V_DSAT of the 10/1 µm pair is only 0.11 V there.
+
+Fix: a 4/0.5 µm pair, which in this kit has more V_GS − V_DSAT. The margin is now about 47 mV at fast_hot, short of the 50 mV rule by 3 mV. Shorter devices gave more but put the tails into triode at slow_hot.
+
+## 28 Planned gain split gave 18.2 V/V at tt
+
+Symptom: stages at 5.09, 2.00 and 2.45 gave 18.23 V/V at tt in the transfer bench.
+
+Cause: the blocks after the chain pass 0.70 to 0.75 of its gain, not the budgeted 0.649.
+
+Fix: stage 2 and 3 at about 1.98 and 2.22 on the final bias (14.4 to 16.7 V/V over the corners).
+
+## 29 Tails below 100 mV of V_DS − V_DSAT at slow_hot
+
+Symptom: the stage tails keep 11.8, 6.4 and −5.9 mV of V_DS − V_DSAT at zero input at slow_hot (chain bench), and about 7 mV on the final bias.
+
+Cause: the 2/2 µm NB unit has V_DSAT near 0.235 V at slow_hot.
+
+Fix: none yet. The plan's tail rule is on V_DS, which every tail meets with about 0.24 V, but the margin over V_DSAT is thin at slow_hot. A lower-density unit for every tail and sink would widen it.
+
+## 30 Layout: Metal2 notches and off-metal labels
+
+Symptom: the first drawn core had 14 M2.b errors, and LVS found NB, PD_B and VSS open.
+
+Cause: the via helper put 0.4 µm Metal2 pads on 0.3 µm tracks, which left 0.11 µm notches at the 0.51 µm finger pitch, and the labels were placed at a fixed height below where their columns ended.
+
+Fix: only the inner layers of a via stack get pads, and each label goes at the column end.
+
+## 31 Layout: drain columns coupled
+
+Symptom: with the D2 and D3 columns side by side, D2P to D3P coupling was 4.9 fF in the extracted core.
+
+Cause: adjacent Metal columns of two signal nets.
+
+Fix: a supply column between any two drain columns (0.38 fF).
+
+## 32 Layout: a row track shorted a load resistor's via stack
+
+Symptom: after the bleed grew to 36 µm in four fingers, DRC found an M2 notch beside a stage 1 load resistor's via stack; with eight fingers LVS found D1P and D1N shorted to PD_B.
+
+Cause: the rows below the resistor array run their Metal2 tracks across it, and a taller bleed row moved one track onto the via stacks at the resistors' lower ends. The script does not keep those stacks clear of the tracks.
+
+Fix: the bleed is drawn in six fingers of 6 µm, which places every track clear (DRC clean, LVS match). A later change of row heights must be checked the same way.
+
+## 33 Offset samples stopped on 'timestep too small' with the extracted core
+
+Symptom: one of the 60 offset samples (sample 20, then sample 12 after a gmin change) stopped at 100.3 ns with 'trouble with node vclamp'.
+
+Cause: PD and the three auto-zero phases switched in the same nanosecond, with the extracted core's parasitics and a transient operating point.
+
+Fix: the offset deck releases PD 50 ns ahead of the phases and sets gmin to 10 pS. All 60 samples then ran (offset bench, tt, both temperatures).
+
+## 34 Core settling row read the clamp node's leakage droop
+
+Symptom: the first core bench compared the clamp node at hold with its value 950 ns later and gave 0.15% at fast_hot against 0.05%.
+
+Cause: the clamp node drifts about 0.35 mV/µs at fast_hot once AZC is open, and the input plates drift while both input switches are open. The follower's hold makes the later drift harmless.
+
+Fix: the row takes the movement over the last 100 ns before hold, referred to the step from before ZERO opens (0.014% at fast_hot).
