@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import transfer_fit  # noqa: E402
 
 RUNS    = ROOT / "build" / "signoff" / "giraz" / "spec" / "transfer"
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
 
 def main():
@@ -40,7 +40,7 @@ def main():
     error.axhline(1, color="grey", linestyle="--")
     error.axhline(-1, color="grey", linestyle="--")
     error.grid(True)
-    figure.suptitle("giraz transfer, schematic, signoff run", fontsize=9)
+    figure.suptitle("giraz transfer, extracted core, signoff run", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "docs" / "transfer.png", dpi=90)
 

@@ -35,40 +35,58 @@ The ADC's 2 pF per side must stay connected to OUTP and OUTN from TRK rising unt
 
 ## 3 Results
 
-Every figure below comes from one run of `signoff run signoff/giraz.toml` on the commit that carries this README, on schematics with estimated wire loads and junction areas (no extracted layout yet, and no figure from the model). A range gives the least and greatest value over the corners named. The sleep current adds a Liberty estimate of the sequencer to the transistors' current. The table gives each row with its limit.
+Every figure below comes from one run of `make test` (`signoff run` on signoff/giraz.toml and signoff/core.toml) on the commit that carries this README. In that run every whole-macro bench simulates the core (C_IN, stages 1 to 3 and the clamp) as the netlist extracted from its drawn layout, and the bias, drivers, input switches and follower as schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The chain and bias benches simulate the stage and bias schematics alone. No figure comes from a model. A range gives the least and greatest value over the corners named. The table gives each row with its limit.
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
-| function_tt, held span for ±15 mV | 390 to 570 mV | 492.6 mV | tt | met |
-| function, held span for ±15 mV | 390 to 570 mV | 405.5 to 492.6 mV | all four | met |
-| gain, best-fit slope | 13 to 19 V/V | 13.57 to 16.51 V/V | all four | met (schematic; the row asks for the extracted core) |
-| linearity, deviation from best fit | at most 1% | 0.40 to 1.37% | all four | open: 1.37% at slow_cold, 0.93% at fast_hot |
-| power, active | at most 260 µW | 233.6 µW | tt | met |
-| offset, mean magnitude plus 3σ, 30 samples | at most 600 µV | 228 µV at -40 °C, 294 µV at 105 °C | tt | met |
-| offset_stretch | at most 250 µV | 294 µV at 105 °C | tt | missed (stretch, printed only) |
-| noise, input-referred, one sample | at most 180 µV rms | 47.2 to 56.7 µV | tt, slow_hot, fast_hot at 105 °C | met (estimate from .noise plus kT/C) |
-| wakeup, error 2 µs after power-down release | at most 0.5% | 0.0003 to 0.006% | all four | met (schematic; the row asks for the extracted core) |
-| sleep_current | at most 1 µA | 0.354 µA (0.131 µA transistors, 0.223 µA sequencer estimate) | fast_hot | met |
-| startup, bias within 1% | at most 800 ns | 134 to 160 ns | all four | met |
-| stability, AZ loop phase margin | at least 60° | 97.5 to 99.7° | all four | met |
+| function_tt, held span for ±15 mV | 390 to 570 mV | 465.3 mV | tt | met |
+| function, held span for ±15 mV | 390 to 570 mV | 439.9 to 509.6 mV | all five | met |
+| gain, best-fit slope | 13 to 19 V/V | 14.69 (slow_hot) to 17.08 V/V (fast_cold) | all five | met, extracted core |
+| linearity, deviation from best fit | at most 1% | 0.24 to 0.94% (slow_cold) | all five | met, extracted core |
+| power, active | at most 260 µW | 229.8 µW | tt | met |
+| offset, mean ± 3σ, 30 samples | within ±600 µV | −200 to +177 µV at -40 °C, −238 to +218 µV at 105 °C | tt | met |
+| offset_stretch | within ±250 µV | as above | tt | met (stretch, printed only) |
+| noise, input-referred, one sample | at most 180 µV rms | 43.7 to 57.3 µV | tt, slow_hot, fast_hot at 105 °C | met (estimate from .noise plus kT/C) |
+| wakeup, error 2 µs after power-down release | at most 0.5% | 0.0003 to 0.0058% | all five | met, extracted core |
+| sleep_current | at most 1 µA | 0.365 µA (0.141 µA transistors, 0.223 µA sequencer Liberty estimate) | fast_hot | met |
+| startup, bias within 1% | at most 800 ns | 181 to 263 ns | all five | met |
+| stability, AZ loop phase margin | at least 60° | 98.5 to 99.9° | all five | met |
+| core settling (signoff/core.toml), last 100 ns before hold | at most 0.05% | 0.0003 to 0.014% | all five | met, extracted core |
+| core drc, lvs (signoff/core.toml) | zero errors, match | 0 errors, match, 9,497 µm² | | met |
 | seq_cases (project row), failed sequencer checks | 0 | 0 | Icarus | met |
+| bias_supply (project row), NB change from 1.08 to 1.32 V | within ±2% | 0.18 to 0.32% | all five | met |
+| stage3_steering (project row), stage 3 ΔI/I at full scale | at most 0.45 | 0.17 to 0.39 | all five | met |
+| gain_spread (project row), offset samples' gain, mean ± 3σ | 13 to 19 V/V | 16.02 to 17.77 V/V at -40 °C, 14.04 to 15.10 V/V at 105 °C | tt | met, extracted core |
 | model_gain, model_power | | not built | | open |
 | seq_bench, seq_reset, flow rows | | not built | | open |
+
+Both planted faults are caught in the same run: the start-up kick left out of the bias fails startup, and the clamp capacitors wired without the stage 3 crossing fail the core's LVS.
 
 The benches also print figures for the design review (docs/design_review.rst). The table below gives them from the same run.
 
 | figure | result | corners |
 |---|---|---|
-| AZ1 switch overdrive with G at D1 | 162 mV (slow_hot) to 392 mV (fast_hot) | all four |
-| G − D1 at AZ1 release | below 1 µV | all four |
-| hold switch, largest voltage between two terminals | 1.45 to 1.55 V | all four |
-| smallest V_DS − V_DSAT of the input devices at ±15 mV (rule: 50 mV) | 131 mV slow_cold, 49 mV tt, 37 mV slow_hot, −30 mV fast_hot (stage 3) | all four |
+| AZ1 switch overdrive with G at D1 | 173 mV (slow_hot) to 601 mV (fast_cold) | all five |
+| G − D1 at AZ1 release | below 1 µV | all five |
+| hold switch, largest voltage between two terminals | 1.44 to 1.55 V | all five |
+| held output droop over the read window | 0.1 to 0.4 µV | all five |
+| stage gains 1, 2, 3 (chain bench) | 4.54 to 5.04, 1.93 to 2.04, 2.22 to 2.25 | all five |
+| load drops 1, 2, 3 at zero input | 0.361, 0.343, 0.308 V at tt; 0.536, 0.509, 0.450 V at fast_hot | all five |
+| smallest V_DS − V_DSAT of the stage 2 and 3 input devices at full scale (rule: 50 mV) | 54 mV (fast_hot) to 185 mV | all five |
+| stage 3 bleed V_SD − V_SDSAT at full scale | −5.7 mV (slow_cold) to 166 mV | all five |
+| smallest tail V_DS − V_DSAT at zero input | 6.8 mV (slow_hot) to 491 mV | all five |
+| change of stage 1's tail and gain from 1.08 to 1.32 V (bias bench) | tail 5.6 to 8.1%, gain 2.0 to 3.7% | all five |
+| chain gain cold over hot (chain bench) | 1.10 (ss), 1.13 (ff) | outer four |
+| whole-macro gain cold over hot (transfer bench, rule 1.15) | 1.12 (ss), 1.16 (ff) | outer four |
 | sequencer sleep share, Liberty estimate | 0.198 µA clock gate, 0.025 µA leakage | fast_hot |
-| held output droop over the read window | 0.1 to 0.3 µV | all four |
 
-signoff/pending lists every row that is not met or not built, with its best figure and reason. Nothing else is skipped. The figure below shows the seven held outputs of the transfer bench at each corner and their deviation from the best-fit line. It is written by docs/plot_transfer.py from the same run.
+signoff/pending lists every row that is not met or not built, with its reason. Nothing else is skipped. The sweeps outside CI are in docs/sweeps.md. The figure below shows the seven held outputs of the transfer bench at each corner and their deviation from the best-fit line. It is written by docs/plot_transfer.py.
 
 ![transfer](docs/transfer.png)
+
+The drawn core is shown below (docs/core_layout.png, written by layout/plot_core.py from the GDS that layout/core.py builds).
+
+![core layout](docs/core_layout.png)
 
 ## 4 Use
 
@@ -108,7 +126,8 @@ The whole sign-off run took 4 min 32 s of wall time and 33 min of CPU time. A wh
 | circuits/ | one hand-written SPICE subcircuit a file: bias, drv, insw, stage1, stage2, stage3, clamp, sfsh, and the levels above, core and giraz |
 | rtl/giraz_seq.sv | the sequencer |
 | benches/ | one ngspice deck a row, the shared fixture, the d_cosim include and the post scripts |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | unit tests of the post scripts |
+| layout/ | the core's layout script, its picture script and make rules |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| tests/ | unit tests of the post scripts, the sequencer cases and the planted faults |
 | docs/ | design notes and the design failures met |
 | docs/design_review.rst | the review findings with their fixes and results |
