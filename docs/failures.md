@@ -279,3 +279,11 @@ Symptom: the first core bench compared the clamp node at hold with its value 950
 Cause: the clamp node drifts about 0.35 mV/µs at fast_hot once AZC is open, and the input plates drift while both input switches are open. The follower's hold makes the later drift harmless.
 
 Fix: the row takes the movement over the last 100 ns before hold, referred to the step from before ZERO opens (0.014% at fast_hot).
+
+## 35 One of 200 offset samples found no operating point
+
+Symptom: in the 100-sample offset sweep (make sweep-offset), sample 91 at -40 °C stopped with 'Transient op failed, timestep too small' and gave no figure.
+
+Cause: the whole macro reaches its operating point only through ngspice's transient fallback, with the bias powered down and several nodes floating, and this mismatch draw did not converge there.
+
+Fix: none yet. The sweep's figures at -40 °C are over 99 samples. Node sets for the floating nodes of the powered-down macro would give every sample a defined start.
