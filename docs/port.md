@@ -2,30 +2,36 @@
 
 ## 1 Partition
 
-The macro is split where the signal changes impedance or timing, so that each block can be simulated alone with its real neighbours as loads. The table below lists the blocks, their files and their measured share of the supply current at the typical corner.
+The macro is split where the signal changes impedance or timing, so that each block can be simulated alone with its real neighbours as loads. The table below lists the blocks, their files and their share of the supply current at the typical corner.
 
 | block | file | contents | current at tt |
 |---|---|---|---|
-| bias | circuits/bias.spice | constant-gm core, rppd R_B of 9.9 kΩ, latch start-up, power-down switches | 19.8 µA |
+| bias | circuits/bias.spice | cascoded constant-gm core of 2/2 µm units (K = 8), rppd R_B, bleed reference, latch start-up, power-down switches | about 37 µA (sum of its branch currents in the bias bench) |
 | drv | circuits/drv.spice | true and complement buffers for the six phases, minimum length | switching only |
 | insw | circuits/insw.spice | NMOS ZERO and SIG switches with half-size dummies | none |
-| stage1 | circuits/stage1.spice | NMOS pair, 9.8 kΩ loads, 85 µA tail, PMOS auto-zero switches | 85 µA |
+| stage1 | circuits/stage1.spice | NMOS pair, 9.8 kΩ loads, 17-unit tail, PMOS auto-zero switches | 75 µA (bias bench) |
 | stage2 | circuits/stage2.spice | degenerated NMOS pair, split 10 µA tails | 20 µA |
-| stage3 | circuits/stage3.spice | degenerated NMOS pair, split 15 µA tails | 30 µA |
+| stage3 | circuits/stage3.spice | degenerated NMOS pair, split 15 µA tails, PMOS bleeds carrying 40% of each tail | 30 µA |
 | clamp | circuits/clamp.spice | 1 pF clamp capacitors, PMOS switches to VCLAMP | none |
 | sfsh | circuits/sfsh.spice | NMOS followers, 15 µA sinks, bootstrapped hold switches, C_H, boost reference | 35.7 µA |
-| core | circuits/core.spice | C_IN, the three stages and the clamp | |
-| giraz | circuits/giraz.spice | every analog block, with estimated wire loads | |
+| core | circuits/core.spice, layout/core.py | C_IN, the three stages and the clamp, drawn and extracted | |
+| giraz | circuits/giraz.spice | every analog block, with estimated wire loads outside the core | |
 
 The sequencer (rtl/giraz_seq.sv) runs beside the analog part in every whole-macro testbench, through ngspice's d_cosim under Icarus.
 
 ## 2 Gain split
 
-Each stage inverts, so stage 3 is crossed to the clamp capacitors, and OUTP − OUTN = +G·(INP − INN). Stage 1 is a plain pair whose gain is gm·R_L, because it runs in unity feedback during auto-zero and must stay stable there. Stages 2 and 3 are degenerated through a resistor between split tails. That resistor carries no DC current, so degeneration costs no headroom. Stage 2's input devices are narrow, for a V_GS that keeps their own V_DS at full scale at fast_hot. Stage 3's are sized between that need and its linearity when cold, which still misses the linearity limit at slow_cold (docs/failures.md, entry 10).
+Each stage inverts, so stage 3 is crossed to the clamp capacitors, and OUTP − OUTN = +G·(INP − INN). Stage 1 is a plain pair whose gain is gm·R_L, near 4.8, because it runs in unity feedback during auto-zero and must stay stable there. Stages 2 and 3 are degenerated through a resistor between split tails, for gains near 1.98 and 2.22. That resistor carries no DC current, so degeneration costs no headroom. The blocks after the chain pass 0.70 to 0.75 of its gain, so the chain gives about 21 V/V at tt for 15.6 V/V at the output.
+
+Stage 3 swings about 150 mV a side at full scale whatever its gain, so its linearity is set by how much of its tail current that swing steers. PMOS bleeds carry about 40% of each tail into the loads' nodes, so the loads can be larger for the same drop and the pair steers less (ΔI/I at most 0.39 at slow_cold). The bleeds copy their own reference in the bias, a PMOS diode at 0.16 µA per square, because on the core's denser mirror gate they left saturation at full scale at slow_cold. The stage 3 pair is 4/0.5 µm, because in this kit the shorter device keeps more V_GS − V_DSAT, which sets the pair's V_DS at full scale at fast_hot.
 
 ## 3 Currents
 
-Every tail and sink is a copy of one unit (sg13_lv_nmos 2/2 µm, 5 µA at tt) on the constant-gm bias, so a stage's gm follows 1/R_B and its gain follows a ratio of rppd resistors to first order. Each tail and sink sits on a minimum-length footer that PD_B opens, because long devices in this kit still pass a few percent of their current with the gate at VSS. A temperature-flat current was rejected because gm then moves by ±20% over temperature.
+Every tail and sink is a copy of one unit (sg13_lv_nmos 2/2 µm, about 4.4 µA at tt, so stage 1's 17 units carry 75 µA) on NB, a diode fed by a PMOS copy of the constant-gm core's current. Each tail and sink sits on a minimum-length footer that PD_B opens, because long devices in this kit still pass a few percent of their current with the gate at VSS.
+
+The core is cascoded, so its current moves less than 0.4% from 1.08 to 1.32 V. The K side's NMOS cascode takes its gate from a replica branch at half the current, because a gate stacked on XM1 left the core's cascodes in triode at slow_hot. The tails stay single units, so the stage currents still move 6 to 11% with the supply, which moves the gain 2 to 8% (docs/sweeps.md).
+
+The core is built of long 2/2 µm units in series pairs, denser than stage 1's fingers. Its current then rises with temperature a little faster than constant gm needs, which makes up for stage 1's output conductance and tail, both of which lose gain when hot. A core built of stage 1's own fingers at stage 1's density held stage 1's gm constant, but left the whole gain 1.34 times higher cold than hot (docs/failures.md, entry 24).
 
 ## 4 Auto-zero
 
@@ -51,3 +57,20 @@ One conversion takes 19 cycles of the 10 MHz clock from the START that finds the
 | 29 | VALID falls, end of the read window |
 
 TRK closes only at cycle 12, once the clamp has held X at VCLAMP, so the bootstrapped switch never sees the clamp node's sleep level. VALID falls 1 µs after power-down, because the held output is only guaranteed for that long. While KEEP is high the macro stays awake and the gated clock runs, so a START begins a conversion at once. KEEP falling with no START pending asserts PD. The clock gate is also enabled while the reset synchroniser is still asserted, so a single START after RST_N is released is not lost.
+
+## 7 Core layout
+
+layout/core.py draws the core with the kit's PCells in 59 × 161 µm and writes build/gds/core.gds, which is never committed. The two sides are mirror images about the vertical axis. C_IN sits above C_CL in a 2 × 2 block, each pair side by side, with the gate plates brought down the axis on Metal3 and stage 3 crossed to the clamp capacitors on Metal4. The stage 1 pair is one row AABBBBAA with a tied dummy finger at each end, and the stage 2 and 3 pairs are ABBA halves with dummies. The load resistors are nested about the axis with a dummy at each end, and the degeneration resistors cross it between dummies. A supply column stands between any two drain columns, which keeps the coupling between stages below 0.4 fF. Every port is labelled on metal in the top cell. The script places its Metal2 row tracks across the resistor array, so a change of row heights must be checked by DRC and LVS (docs/failures.md, entry 32).
+
+The table below compares the extracted wiring capacitance with the estimates that the schematic carried before the core was drawn.
+
+| net | extracted | estimate |
+|---|---|---|
+| AP, AN | 12.2 fF | 20 fF |
+| GP, GN | 15 fF | 5 fF |
+| D1P, D1N | 25 to 28 fF | 8 fF |
+| D2P, D2N | 28 fF | 8 fF |
+| D3P, D3N | 44 to 45 fF | 10 fF |
+| XP, XN | 8.6 fF | 10 fF |
+
+These figures are from an extraction of the first drawn core, before the bleed grew to 36 µm, and are not remeasured.
