@@ -103,21 +103,24 @@ make test    # what CI runs: unit tests, then signoff run on each configuration 
 
 ## 5 Simulation time
 
-Every bench runs one ngspice process per corner and sample, with `set num_threads=1`. The table gives the time of each run in the whole sign-off run above, on 8 cores with every run in parallel.
+Every bench runs one ngspice process per corner and sample, with `set num_threads=1`. The table gives each bench's runs and its time when run alone with `signoff sim` on 8 cores, with the core extracted, on the commit that carries this README.
 
-| bench | runs | seconds per run | seconds in all |
+| bench | runs | wall time | CPU time |
 |---|---|---|---|
-| function | 4 | 46 | 185 |
-| transfer | 4 | 104 | 419 |
-| offset | 60 | 16 | 1011 |
-| noise | 3 | 5 | 17 |
-| wakeup | 4 | 56 | 225 |
-| sleep | 1 | 65 | 65 |
-| startup | 4 | 9 | 36 |
-| azloop | 4 | 6 | 27 |
-| seqcases | 1 | under 1 | under 1 |
+| function | 5 | 25 s | 107 s |
+| transfer | 5 | 35 s | 156 s |
+| offset | 60 | 49 s | 363 s |
+| noise | 3 | 7 s | 16 s |
+| wakeup | 5 | 24 s | 103 s |
+| sleep | 1 | 21 s | 21 s |
+| startup | 5 | 5 s | 19 s |
+| azloop | 5 | 4 s | 16 s |
+| bias | 5 | 2 s | 6 s |
+| chain | 5 | 2 s | 6 s |
+| core (signoff/core.toml) | 5 | 8 s | 27 s |
+| seqcases | 1 | under 1 s | under 1 s |
 
-The whole sign-off run took 4 min 32 s of wall time and 33 min of CPU time. A whole CI run on a clean clone, including the Python package installs, took 431 s of wall time; each CI run prints its own wall time at its end.
+`make test` (unit tests and both sign-off runs, with the planted faults, DRC, LVS and extraction) took 2 min 4 s of wall time and 13 min 17 s of CPU time. Each CI run prints its own wall time at its end.
 
 ## 6 Files
 
