@@ -13,16 +13,16 @@
 .include benches/fixture.inc
 
 
-* Two mismatch samples of the extracted core stopped on 'timestep too small'
-* where PD and the phases switched in the same nanosecond. PD is released 50 ns
-* ahead of the phases and gmin is 10 pS, which carried every sample through.
+* Single mismatch samples of the extracted core stopped on 'timestep too small'
+* at the PD edge or where PD and the phases switched together. PD is released
+* 50 ns ahead of the phases over 20 ns, and gmin is 10 pS.
 .option gmin=1e-11
 
 * ---- phases ---------------------------------------------------------------------
 * One auto-zero, then two samples under the same zero: 0 mV held at cycle 18 and
 * +10 mV held at cycle 28. The sequencer never makes this order, so PWL phases
 * drive drv directly, with the sequencer's cycle numbers.
-VPD   PD_IN   0 pwl(0 {vdd} 50n {vdd} 51n 0)
+VPD   PD_IN   0 pwl(0 {vdd} 50n {vdd} 70n 0)
 VAZ1  AZ1_IN  0 pwl(0 0 100n 0 101n {vdd} 1000n {vdd} 1001n 0)
 VAZC  AZC_IN  0 pwl(0 0 100n 0 101n {vdd} 1100n {vdd} 1101n 0)
 VZER  ZERO_IN 0 pwl(0 0 100n 0 101n {vdd} 1200n {vdd} 1201n 0)

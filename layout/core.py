@@ -63,8 +63,10 @@ WIRE    = 0.30                               # Metal2 to Metal4 signal width
 PITCH   = 0.60                               # track pitch in a row
 UNIT    = 0.80                               # space between units of a row
 ROW     = 0.80                               # space between rows
+SPACE   = 0.90                               # between resistor bodies
+EXIT    = 1.20                               # exit track pitch over the resistors
 MIDDLE  = 5.00                               # between the P and N capacitors
-X0      = 21.60                              # innermost Metal3 column
+X0      = 26.00                              # innermost Metal3 column
 COLUMN  = 0.80                               # column pitch
 
 # Nets that never overlap in height share a column, and a supply column
@@ -284,17 +286,13 @@ class Row:
             box("NWell", sign * (min(xs) - 0.9), self.top - depth - 0.6, sign * (max(xs) + 0.9), self.top + 0.31)
 
 
-def join(net, taps=(), wires=(), ys=(), both=False):
-    """Brings row tracks and other Metal2 ends of one net to its column."""
+def join(net, taps=(), ys=(), both=False):
+    """Brings row tracks of one net to its column, which also spans ys."""
     xs = [column_x(net)] + ([-column_x(net)] if both else [])
     for x in xs:
         found = list(ys)
         for row, kind in taps:
             found.append(row.reach(net, x, kind))
-        for x_from, y in wires:
-            hwire("Metal2", x_from, x, y)
-            via(x, y, 2, 3)
-            found.append(y)
         vwire("Metal3", x, min(found), max(found))
     return xs[0], max(found)
 
@@ -303,13 +301,13 @@ def join(net, taps=(), wires=(), ys=(), both=False):
 # Resistors and capacitors
 # ----------------------------------------------------------------------------
 
-def resistor(w, l, x, y, rotation=0):
+def resistor(w, l, x, y):
     """rppd centred on (x, y); returns its two contact centres."""
     cell = ly.create_cell("rppd", "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"})
-    ends = boxes(cell, "Metal1", pya.DTrans(rotation, False, 0, 0))
+    ends = boxes(cell, "Metal1")
     cx = (min(b[0] for b in ends) + max(b[2] for b in ends)) / 2
     cy = (min(b[1] for b in ends) + max(b[3] for b in ends)) / 2
-    move = pya.DTrans(rotation, False, snap(x - cx), snap(y - cy))
+    move = pya.DTrans(snap(x - cx), snap(y - cy))
     top.insert(pya.DCellInstArray(cell.cell_index(), move))
     return [((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in boxes(cell, "Metal1", move)]
 
@@ -412,6 +410,8 @@ for net, x in (("XP", x_xp), ("XN", -x_xp)):
 # Stage 1 pair and tail
 # ----------------------------------------------------------------------------
 # One row of fingers, AABBBBAA with a tied dummy at each end, all sharing S1.
+# The S1 track runs between the two drain tracks, so D1P and D1N have the
+# same neighbours.
 
 w, l, ng = MOS["stage1.pair"]
 half = ng // 2
@@ -419,7 +419,7 @@ assert half % 2 == 0, "stage 1 halves share their outer source strips"
 gates = ["tie"] + ["GP"] * half + ["GN"] * ng + ["GP"] * half + ["tie"]
 drain = {"GP": "D1P", "GN": "D1N"}
 strips = ["S1"] + ["S1" if n % 2 else drain[gates[n]] for n in range(1, len(gates))] + ["S1"]
-pair1 = Row(switches.bottom - ROW, ["S1", "D1P", "D1N"], ["GP", "GN"])
+pair1 = Row(switches.bottom - ROW, ["D1P", "S1", "D1N"], ["GP", "GN"])
 unit = ("mos", "nmos", w / ng, l, len(gates), gates, strips)
 pair1.place(unit, -Row.width(unit) / 2)
 pair1.finish()
@@ -437,42 +437,97 @@ switches.reach("GN", -x_gp)
 join("S1", [(pair1, "sd"), (tail1, "sd")], both=True)
 
 # ----------------------------------------------------------------------------
-# Load resistors
+# Resistor array
 # ----------------------------------------------------------------------------
-# Nested about x = 0, shortest inside, with a dummy at each end. The tops
-# meet VDD on one Metal2 line, and each bottom goes out on Metal4 to its
-# drain column. The dummies reach VDD 1 um below their bottoms.
+# Each resistor is split into two series halves placed at +-x, the loads
+# P N | N P and the degeneration S2 S3 | S3 S2, with a dummy at each end.
+# The halves are joined in Metal1 at their lower ends, every join below
+# those inside it.
+#
+# The rows further down run their Metal2 tracks across the array, so every
+# via of the array is kept to the upper ends: VDD on one Metal2 line, and
+# each other end up in Metal1 to its own Metal4 exit track in a band above
+# the first row. No row height can then bring a track onto a via stack.
 
-loads = sorted([("D1", RES["stage1.load"]), ("D2", RES["stage2.load"]), ("D3", RES["stage3.load"])],
-               key=lambda load: load[1][1])
-loads.append(("dummy", loads[-1][1]))
-y_vdd = tail1.bottom - ROW - 0.5
-drain_end, dummy_end = {}, {}
-x_edge = 0.5
-for net, (w, l) in loads:
-    x_edge += 0.2
+HALVES = [
+    # inner to outer   resistor
+    ("D1N",            "stage1.load"),
+    ("D1P",            "stage1.load"),
+    ("S3",             "stage3.degen"),
+    ("S2",             "stage2.degen"),
+    ("D2N",            "stage2.load"),
+    ("D2P",            "stage2.load"),
+    ("D3N",            "stage3.load"),
+    ("D3P",            "stage3.load"),
+]
+LEVELS = ["D3", "S3", "D2", "S2", "D1"]      # exit tracks, top down
+
+
+def upper_net(net, sign):
+    """Net at the upper end of the half on side sign."""
+    if net[-1] not in "PN":
+        return net + ("P" if sign < 0 else "N")
+    return net if (net[-1] == "P") == (sign < 0) else "VDD"
+
+
+y_vdd = tail1.bottom - ROW - 0.5 - EXIT * len(LEVELS)
+level = {net: y_vdd + EXIT * (len(LEVELS) - n) for n, net in enumerate(LEVELS)}
+
+
+def halves(w, length, x):
+    """Two rppd at +-x hanging from y_vdd; their (lower, upper) contacts by side."""
+    return {sign: sorted(resistor(w, length, sign * x, y_vdd - 0.28 - length / 2), key=lambda p: p[1])
+            for sign in (-1, 1)}
+
+
+exit_y = {}
+x_edge = 0.7
+y_join = None
+for net, name in HALVES:
+    w, l = RES[name]
+    x = x_edge + w / 2
+    ends = halves(w, l / 2, x)
+    x_edge += w + SPACE
+
+    # upper ends
     for sign in (-1, 1):
-        low, high = sorted(resistor(w, l, sign * (x_edge + w / 2), y_vdd - 0.28 - l / 2), key=lambda p: p[1])
-        via(*high, 1, 2)
-        if net == "dummy":
-            box("Metal1", low[0] - 0.105, low[1], low[0] + 0.105, low[1] - 1.0)
-            via(low[0], low[1] - 1.0, 1, 2)
-            dummy_end[sign] = (low[0], low[1] - 1.0)
-        else:
-            name = net + ("P" if sign < 0 else "N")
-            via(*low, 1, 4)
-            hwire("Metal4", low[0], column_x(name), low[1])
-            via(column_x(name), low[1], 3, 4)
-            drain_end[name] = low[1]
-    x_edge += w + 0.8
-x_array = x_edge
-y_array = dummy_end[-1][1]
+        low, high = ends[sign]
+        target = upper_net(net, sign)
+        if target == "VDD":
+            via(*high, 1, 2)
+            continue
+        y = level[target[:-1]]
+        box("Metal1", high[0] - 0.15, high[1], high[0] + 0.15, y)
+        via(high[0], y, 1, 4)
+        hwire("Metal4", high[0], column_x(target), y)
+        via(column_x(target), y, 3, 4)
+        exit_y[target] = y
+
+    # lower ends
+    y_low = ends[-1][0][1]
+    y = y_low if y_join is None else min(y_low, y_join - PITCH)
+    if y < y_low:
+        for sign in (-1, 1):
+            box("Metal1", sign * x - 0.15, y, sign * x + 0.15, y_low)
+    hwire("Metal1", -x, x, y)
+    y_join = y
+
+# dummies, both ends at VDD through a Metal1 strip outside
+w = RES["stage3.load"][0]
+x = x_edge + w / 2
+ends = halves(w, max(RES[name][1] for _, name in HALVES) / 2, x)
+x_strip = x + w / 2 + 0.5
+for sign in (-1, 1):
+    low, high = ends[sign]
+    via(*high, 1, 2)
+    for y in (low[1], high[1]):
+        box("Metal1", sign * x, y - 0.15, sign * (x_strip + 0.15), y + 0.15)
+    box("Metal1", sign * (x_strip - 0.15), low[1] - 0.15, sign * (x_strip + 0.15), high[1] + 0.15)
+x_array = x_strip + 0.15
+
 hwire("Metal2", column_x("VDD"), -column_x("VDD"), y_vdd)
 for sign in (-1, 1):
-    x_vdd = -sign * column_x("VDD")
-    hwire("Metal2", dummy_end[sign][0], x_vdd, dummy_end[sign][1])
-    for y in (y_vdd, dummy_end[sign][1]):
-        via(x_vdd, y, 2, 3)
+    via(sign * column_x("VDD"), y_vdd, 2, 3)
 
 # ----------------------------------------------------------------------------
 # Stage 1 footer and stage 3 bleed
@@ -501,7 +556,9 @@ label("Metal2", "PB", x0, y)
 # Stages 2 and 3
 # ----------------------------------------------------------------------------
 # Pair halves ABBA about x = 0 with dummies at VSS, split tails and footers
-# mirrored, substrate taps beside the footers.
+# mirrored, substrate taps beside the footers. The pair tracks cross the
+# resistor array and are ordered S P, D P, VSS, D N, S N, so that no P
+# track runs beside an N track.
 
 def stage(k, above):
     gate, out, src, mid = f"D{k - 1}", f"D{k}", f"S{k}", f"T{k}"
@@ -510,7 +567,7 @@ def stage(k, above):
     half = max(ng // 2, 1)
     finger = w / 2 / half
     alternate = lambda s, d: [(s, d)[n % 2] for n in range(half + 1)]
-    pair = Row(above, [src + "P", src + "N", out + "P", out + "N", "VSS"], [gate + "P", gate + "N"])
+    pair = Row(above, [src + "P", out + "P", "VSS", out + "N", src + "N"], [gate + "P", gate + "N"])
     pair.centred([("mos", "nmos", finger, l, 1, ["tie"], ["VSS", "VSS"]),
                   ("mos", "nmos", finger, l, half, [gate + "P"] * half, alternate(src + "P", out + "P")),
                   ("mos", "nmos", finger, l, half, [gate + "N"] * half, alternate(src + "N", out + "N"))],
@@ -533,50 +590,25 @@ stages = {2: stage(2, bleed.bottom - ROW)}
 stages[3] = stage(3, stages[2][2].bottom - ROW)
 
 # ----------------------------------------------------------------------------
-# Degeneration resistors
-# ----------------------------------------------------------------------------
-# Across the axis under the array, between two dummies at VSS.
-
-rw = max(RES[f"stage{k}.degen"][0] for k in (2, 3))
-rl = max(RES[f"stage{k}.degen"][1] for k in (2, 3))
-y_rs = min(y_array, stages[3][2].bottom) - ROW
-vss_ends = []
-for k in ("dummy", 2, 3, "dummy"):
-    w, l = (rw, rl) if k == "dummy" else RES[f"stage{k}.degen"]
-    left, right = sorted(resistor(w, l, 0.0, y_rs, rotation=1))
-    for side, pad in (("P", left), ("N", right)):
-        via(*pad, 1, 2)
-        if k == "dummy":
-            vss_ends.append(pad)
-            continue
-        pair, tail, foot = stages[k]
-        join(f"S{k}" + side, [(pair, "sd"), (tail, "sd")], wires=[pad])
-        join(f"T{k}" + side, [(tail, "sd"), (foot, "sd")])
-    y_rs -= w + 1.2
-
-# ----------------------------------------------------------------------------
 # Nets along the columns
 # ----------------------------------------------------------------------------
 
 pair2, tail2, foot2 = stages[2]
 pair3, tail3, foot3 = stages[3]
 for side in ("P", "N"):
-    join("D1" + side, [(switches, "sd"), (pair1, "sd"), (pair2, "gate")], ys=[drain_end["D1" + side]])
-    join("D2" + side, [(pair2, "sd"), (pair3, "gate")], ys=[drain_end["D2" + side]])
-    join("D3" + side, [(pair3, "sd"), (bleed, "sd")], ys=[drain_end["D3" + side], d3_top["D3" + side]])
-
-for sign in (-1, 1):
-    x_vss = -sign * column_x("VSS")
-    for pad in vss_ends:
-        if pad[0] * sign > 0:
-            hwire("Metal2", pad[0], x_vss, pad[1])
-            via(x_vss, pad[1], 2, 3)
+    join("D1" + side, [(switches, "sd"), (pair1, "sd"), (pair2, "gate")], ys=[exit_y["D1" + side]])
+    join("D2" + side, [(pair2, "sd"), (pair3, "gate")], ys=[exit_y["D2" + side]])
+    join("D3" + side, [(pair3, "sd"), (bleed, "sd")], ys=[exit_y["D3" + side], d3_top["D3" + side]])
+    for k in (2, 3):
+        pair, tail, foot = stages[k]
+        join(f"S{k}" + side, [(pair, "sd"), (tail, "sd")], ys=[exit_y[f"S{k}" + side]])
+        join(f"T{k}" + side, [(tail, "sd"), (foot, "sd")])
 
 rails = {
     "NB":   ([(tail1, "gate"), (tail2, "gate"), (tail3, "gate")], []),
     "PD_B": ([(foot1, "gate"), (foot2, "gate"), (foot3, "gate")], []),
-    "VSS":  ([(foot1, "sd"), (pair2, "sd"), (foot2, "sd"), (pair3, "sd"), (foot3, "sd")], [pad[1] for pad in vss_ends]),
-    "VDD":  ([(switches, "sd"), (bleed, "sd")], [y_vdd, dummy_end[-1][1]]),
+    "VSS":  ([(foot1, "sd"), (pair2, "sd"), (foot2, "sd"), (pair3, "sd"), (foot3, "sd")], []),
+    "VDD":  ([(switches, "sd"), (bleed, "sd")], [y_vdd]),
 }
 for net, (taps, ys) in rails.items():
     x, y = join(net, taps, ys=ys, both=True)

@@ -9,6 +9,8 @@ GDS = os.environ.get("CORE_GDS", "build/gds/core.gds")
 PNG = os.environ.get("CORE_PNG", "docs/core_layout.png")
 LYP = os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp")
 
+HEIGHT = 1000                                # pixels
+
 view = pya.LayoutView()
 view.load_layout(GDS, "sg13g2")
 view.load_layer_props(LYP)
@@ -17,4 +19,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 440, 1200)
+extent = view.cellview(0).layout().top_cell().dbbox()
+view.save_image(PNG, round(HEIGHT * extent.width() / extent.height()), HEIGHT)

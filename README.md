@@ -39,24 +39,24 @@ Every figure below comes from one run of `make test` (`signoff run` on signoff/g
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
-| function_tt, held span for ±15 mV | 390 to 570 mV | 465.3 mV | tt | met |
-| function, held span for ±15 mV | 390 to 570 mV | 439.9 to 509.6 mV | all five | met |
-| gain, best-fit slope | 13 to 19 V/V | 14.69 (slow_hot) to 17.08 V/V (fast_cold) | all five | met, extracted core |
-| linearity, deviation from best fit | at most 1% | 0.24 to 0.94% (slow_cold) | all five | met, extracted core |
+| function_tt, held span for ±15 mV | 390 to 570 mV | 466.4 mV | tt | met |
+| function, held span for ±15 mV | 390 to 570 mV | 441.3 to 511.2 mV | all five | met |
+| gain, best-fit slope | 13 to 19 V/V | 14.74 (slow_hot) to 17.13 V/V (fast_cold) | all five | met, extracted core |
+| linearity, deviation from best fit | at most 1% | 0.24 to 0.94% (0.936% at slow_cold) | all five | met, extracted core |
 | power, active | at most 260 µW | 229.8 µW | tt | met |
-| offset, mean ± 3σ, 30 samples | within ±600 µV | −200 to +177 µV at -40 °C, −238 to +218 µV at 105 °C | tt | met |
-| offset_stretch | within ±250 µV | as above | tt | met (stretch, printed only) |
-| noise, input-referred, one sample | at most 180 µV rms | 43.7 to 57.3 µV | tt, slow_hot, fast_hot at 105 °C | met (estimate from .noise plus kT/C) |
-| wakeup, error 2 µs after power-down release | at most 0.5% | 0.0003 to 0.0058% | all five | met, extracted core |
-| sleep_current | at most 1 µA | 0.365 µA (0.141 µA transistors, 0.223 µA sequencer Liberty estimate) | fast_hot | met |
+| offset, mean ± 3σ, 30 samples | within ±600 µV | −182 to +227 µV at -40 °C, −219 to +273 µV at 105 °C | tt | met |
+| offset_stretch | within ±250 µV | +273 µV at 105 °C | tt | missed (stretch, printed only) |
+| noise, input-referred, one sample | at most 180 µV rms | 43.8 to 57.5 µV | tt, slow_hot, fast_hot at 105 °C | met (estimate from .noise plus kT/C) |
+| wakeup, error 2 µs after power-down release | at most 0.5% | 0.0002 to 0.0058% | all five | met, extracted core |
+| sleep_current | at most 1 µA | 0.365 µA (0.142 µA transistors, 0.223 µA sequencer Liberty estimate) | fast_hot | met |
 | startup, bias within 1% | at most 800 ns | 181 to 263 ns | all five | met |
 | stability, AZ loop phase margin | at least 60° | 98.5 to 99.9° | all five | met |
-| core settling (signoff/core.toml), last 100 ns before hold | at most 0.05% | 0.0003 to 0.014% | all five | met, extracted core |
-| core drc, lvs (signoff/core.toml) | zero errors, match | 0 errors, match, 9,497 µm² | | met |
+| core settling (signoff/core.toml), last 100 ns before hold | at most 0.05% | 0.0004 to 0.014% | all five | met, extracted core |
+| core drc, lvs (signoff/core.toml) | zero errors, match | 0 errors, match, 8,320 µm² | | met |
 | seq_cases (project row), failed sequencer checks | 0 | 0 | Icarus | met |
 | bias_supply (project row), NB change from 1.08 to 1.32 V | within ±2% | 0.18 to 0.32% | all five | met |
 | stage3_steering (project row), stage 3 ΔI/I at full scale | at most 0.45 | 0.17 to 0.39 | all five | met |
-| gain_spread (project row), offset samples' gain, mean ± 3σ | 13 to 19 V/V | 16.02 to 17.77 V/V at -40 °C, 14.04 to 15.10 V/V at 105 °C | tt | met, extracted core |
+| gain_spread (project row), offset samples' gain, mean ± 3σ | 13 to 19 V/V | 15.94 to 17.93 V/V at -40 °C, 13.99 to 15.17 V/V at 105 °C | tt | met, extracted core |
 | model_gain, model_power | | not built | | open |
 | seq_bench, seq_reset, flow rows | | not built | | open |
 
@@ -69,7 +69,7 @@ The benches also print figures for the design review (docs/design_review.rst). T
 | AZ1 switch overdrive with G at D1 | 173 mV (slow_hot) to 601 mV (fast_cold) | all five |
 | G − D1 at AZ1 release | below 1 µV | all five |
 | hold switch, largest voltage between two terminals | 1.44 to 1.55 V | all five |
-| held output droop over the read window | 0.1 to 0.4 µV | all five |
+| held output droop over the read window | 0.1 to 0.3 µV | all five |
 | stage gains 1, 2, 3 (chain bench) | 4.54 to 5.04, 1.93 to 2.04, 2.22 to 2.25 | all five |
 | load drops 1, 2, 3 at zero input | 0.361, 0.343, 0.308 V at tt; 0.536, 0.509, 0.450 V at fast_hot | all five |
 | smallest V_DS − V_DSAT of the stage 2 and 3 input devices at full scale (rule: 50 mV) | 54 mV (fast_hot) to 185 mV | all five |
@@ -120,7 +120,7 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 | core (signoff/core.toml) | 5 | 8 s | 27 s |
 | seqcases | 1 | under 1 s | under 1 s |
 
-`make test` (unit tests and both sign-off runs, with the planted faults, DRC, LVS and extraction) took 2 min 4 s of wall time and 13 min 17 s of CPU time. Each CI run prints its own wall time at its end.
+`make test` (unit tests and both sign-off runs, with the planted faults, DRC, LVS and extraction) took 1 min 47 s of wall time. Each CI run prints its own wall time at its end.
 
 ## 6 Files
 

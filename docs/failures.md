@@ -262,7 +262,7 @@ Symptom: after the bleed grew to 36 µm in four fingers, DRC found an M2 notch b
 
 Cause: the rows below the resistor array run their Metal2 tracks across it, and a taller bleed row moved one track onto the via stacks at the resistors' lower ends. The script does not keep those stacks clear of the tracks.
 
-Fix: the bleed is drawn in six fingers of 6 µm, which places every track clear (DRC clean, LVS match). A later change of row heights must be checked the same way.
+Fix: first the bleed was drawn in six fingers of 6 µm, which happened to place every track clear. Then the script was changed so that every via of the resistor array sits at the resistors' upper ends, in a band that no row's Metal2 reaches, which holds for any row heights (entry 36).
 
 ## 33 Offset samples stopped on 'timestep too small' with the extracted core
 
@@ -286,4 +286,36 @@ Symptom: in the 100-sample offset sweep (make sweep-offset), sample 91 at -40 °
 
 Cause: the whole macro reaches its operating point only through ngspice's transient fallback, with the bias powered down and several nodes floating, and this mismatch draw did not converge there.
 
-Fix: none yet. The sweep's figures at -40 °C are over 99 samples. Node sets for the floating nodes of the powered-down macro would give every sample a defined start.
+Fix: none aimed at it. After the change of entry 39 (PD released over 20 ns), a rerun of the sweep gave figures for all 200 samples, but the macro still reaches its operating point only through the transient fallback, so another draw can fail the same way.
+
+## 36 Wider resistor array lengthened the crossing tracks
+
+Symptom: once the resistors were interdigitated and their vias moved to one band, the array was twice as wide, and the extracted D2P to D2N coupling rose to 10.2 fF, S2N to D2P and S3N to D3P to about 5.4 fF (layout work folder, run 1).
+
+Cause: the pair rows' tracks cross the array, and P and N tracks sat side by side.
+
+Fix: pair tracks ordered S P, D P, VSS, D N, S N. Two other orders were tried first: S P, S N, VSS, D P, D N left D2P at 36.3 fF against D2N at 30.7 fF, and D P, S P, VSS, S N, D N made D1P to D2P 2.68 fF against 0.54 fF on the N side, because the end tracks have one neighbour fewer.
+
+## 37 Exit tracks coupled to each other
+
+Symptom: D1P to S2P coupling of 5.65 fF (layout work folder, run 1).
+
+Cause: the resistor exit tracks ran about 20 µm side by side at the 0.6 µm row pitch.
+
+Fix: a 1.2 µm exit pitch (3.42 fF), at a cost of 3 µm of height.
+
+## 38 D1P and D1N loaded unequally
+
+Symptom: D1P 28.2 fF against D1N 24.7 fF in the first drawn core.
+
+Cause: S1's track ran beside D1P only.
+
+Fix: stage 1 tracks ordered D1P, S1, D1N (1.4 fF apart).
+
+## 39 Offset sample stopped at the PD edge
+
+Symptom: with the interdigitated core, sample 23 at -40 °C stopped with 'timestep too small' at 50.3 ns, on the PD edge that entry 33 had moved ahead of the phases (make test).
+
+Cause: the same numerical sensitivity as entry 33. The sample ran with any small change (default gmin, the trapezoidal method, a 20 ns PD edge).
+
+Fix: PD_IN falls over 20 ns. All 60 samples of the sign-off run then gave figures.

@@ -60,17 +60,23 @@ TRK closes only at cycle 12, once the clamp has held X at VCLAMP, so the bootstr
 
 ## 7 Core layout
 
-layout/core.py draws the core with the kit's PCells in 59 × 161 µm and writes build/gds/core.gds, which is never committed. The two sides are mirror images about the vertical axis. C_IN sits above C_CL in a 2 × 2 block, each pair side by side, with the gate plates brought down the axis on Metal3 and stage 3 crossed to the clamp capacitors on Metal4. The stage 1 pair is one row AABBBBAA with a tied dummy finger at each end, and the stage 2 and 3 pairs are ABBA halves with dummies. The load resistors are nested about the axis with a dummy at each end, and the degeneration resistors cross it between dummies. A supply column stands between any two drain columns, which keeps the coupling between stages below 0.4 fF. Every port is labelled on metal in the top cell. The script places its Metal2 row tracks across the resistor array, so a change of row heights must be checked by DRC and LVS (docs/failures.md, entry 32).
+layout/core.py draws the core with the kit's PCells in 66.8 × 124.6 µm (8,320 µm²) and writes build/gds/core.gds, which is never committed. The two sides are mirror images about the vertical axis. C_IN sits above C_CL in a 2 × 2 block, each pair side by side, with the gate plates brought down the axis on Metal3 and stage 3 crossed to the clamp capacitors on Metal4. The stage 1 pair is one row AABBBBAA with a tied dummy finger at each end, and the stage 2 and 3 pairs are ABBA halves with dummies.
 
-The table below compares the extracted wiring capacitance with the estimates that the schematic carried before the core was drawn.
+Every load and both degeneration resistors are drawn as two series halves at mirrored places about the axis, in the order D1N, D1P, S3, S2, D2N, D2P, D3N, D3P from the axis outwards with a dummy at each end, so each load pair is interdigitated P N | N P. Every via of the resistor array sits at the resistors' upper ends, in a band above the first row, and each end leaves on its own Metal4 track. No row's Metal2 reaches that band, so a change of row heights cannot put a track on a via stack. The pair rows order their tracks S P, D P, VSS, D N, S N, so no P track runs beside an N track, and a supply column stands between any two drain columns. Every port is labelled on metal in the top cell.
 
-| net | extracted | estimate |
-|---|---|---|
-| AP, AN | 12.2 fF | 20 fF |
-| GP, GN | 15 fF | 5 fF |
-| D1P, D1N | 25 to 28 fF | 8 fF |
-| D2P, D2N | 28 fF | 8 fF |
-| D3P, D3N | 44 to 45 fF | 10 fF |
-| XP, XN | 8.6 fF | 10 fF |
+A series pair has one end at VDD and one at its drain, so the end connections cannot be mirrored exactly. Each P drain leaves from its outer half and each N drain from its inner half, and the N exit track is about 2 µm longer. The residual offset's mean moved from about −10 µV to about +27 µV with this layout (offset bench, 30 samples at each end).
 
-These figures are from an extraction of the first drawn core, before the bleed grew to 36 µm, and are not remeasured.
+The table below gives each signal net's extracted capacitance to everything, from `signoff extract signoff/core.toml core` on the layout of this commit, beside the estimates that the schematic carried before the core was drawn.
+
+| net | extracted, P side | extracted, N side | estimate |
+|---|---|---|---|
+| AP, AN | 12.2 fF | 12.2 fF | 20 fF |
+| GP, GN | 15.1 fF | 14.8 fF | 5 fF |
+| D1P, D1N | 29.5 fF | 28.1 fF | 8 fF |
+| D2P, D2N | 33.6 fF | 32.2 fF | 8 fF |
+| D3P, D3N | 46.9 fF | 46.5 fF | 10 fF |
+| XP, XN | 8.6 fF | 8.6 fF | 10 fF |
+| S2P, S2N | 18.1 fF | 17.7 fF | |
+| S3P, S3N | 22.8 fF | 22.4 fF | |
+
+The largest couplings are between a drain and the source of the same device (D3 to S3 near 8 fF, D2 to S2 near 7.8 fF), which act as extra drain-source capacitance. D1P to D1N is 5.4 fF and D2P to D2N 5.2 fF, and any two stages on one side couple by 0.5 to 1 fF.
