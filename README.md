@@ -120,7 +120,7 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 | core (signoff/core.toml) | 5 | 8 s | 27 s |
 | seqcases | 1 | under 1 s | under 1 s |
 
-`make test` (unit tests and both sign-off runs, with the planted faults, DRC, LVS and extraction) took 1 min 47 s of wall time. Each CI run prints its own wall time at its end.
+`make test` (unit tests and both sign-off runs, with the planted faults, DRC, LVS and extraction) took 1 min 47 s of wall time. A whole CI run on a clean clone with an empty HOME, including the Python package installs and the layout build, took 139 s. Each CI run prints its own wall time at its end.
 
 ## 6 Files
 
