@@ -7,7 +7,6 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-
 .PHONY: all rtl gds sim unit test sweeps sweep-transfer sweep-offset clean
 
 all: rtl gds

@@ -51,7 +51,7 @@ XM2H4   DEG_MIDH    REF_GATE     DEG_SOURCE  VSS sg13_lv_nmos w=2u  l=2u as=0.68
 XRB     DEG_SOURCE  DEG_FOOTER   VSS         rppd w=1u l=64u b=0
 * equal footers, so their drops cancel around the loop
 XMFR    REF_SOURCE  PD_B         VSS         VSS sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-XMFD    DEG_FOOTER  PD_B         VSS         VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFD    DEG_FOOTER  PD_B         VSS         VSS sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- NMOS cascode ---------------------------------------------------------------
 * The K side keeps its drain near the diode's through XMC2, because the uncascoded
@@ -70,12 +70,12 @@ XMPR    MIRROR_R    PMIRROR      VDD         VDD sg13_lv_pmos w=16u  l=2u ng=2  
 XMPCR   CASCODE     PCASCODE     MIRROR_R    VDD sg13_lv_pmos w=16u  l=1u ng=2  as=3.4p  ad=2.72p ps=23.4u  pd=16.68u
 
 * ---- PMOS mirror ---------------------------------------------------------------
-* Wide for a low V_SG, so XMC2 keeps 0.15 V at slow_cold; 64 um2 for matching.
+* Wide for a low V_SG, which leaves XMC2 its V_DS at 1.08 V; 64 um2 for matching.
 * Every branch has its own cascode on PCASCODE, so the mirror devices sit at the
 * same V_SD whatever the supply. XMPA, on the K side, equals XMPB.
 XMPA    MIRROR_A    PMIRROR      VDD         VDD sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMPB    MIRROR_B    PMIRROR      VDD         VDD sg13_lv_pmos w=32u l=2u ng=4  as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* 15/16 of XMPB, for about 5 uA a unit on NB at tt
+* 15/16 of XMPB, for about 4.4 uA a unit on NB at tt
 XMPN    MIRROR_N    PMIRROR      VDD         VDD sg13_lv_pmos w=30u l=2u ng=4  as=7.95p ad=5.7p  ps=47.12u pd=31.52u
 XMPCA   PMIRROR     PCASCODE     MIRROR_A    VDD sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XMPCB   REF_GATE    PCASCODE     MIRROR_B    VDD sg13_lv_pmos w=32u l=1u ng=4  as=8.48p ad=6.08p ps=50.12u pd=33.52u
@@ -83,8 +83,9 @@ XMPCN   NB          PCASCODE     MIRROR_N    VDD sg13_lv_pmos w=32u l=1u ng=4  a
 
 * ---- PMOS cascode gate ----------------------------------------------------------
 * A narrow diode on half a unit, 0.15 V (cold) to 0.3 V (hot) above the cascodes'
-* V_SG, which leaves the mirror devices 37 mV over V_DSAT at slow_cold and the
-* cascodes 50 mV at slow_hot. When hot, XMPCA may leave saturation, which costs
+* V_SG, which leaves the mirror devices 33 mV over V_DSAT at slow_cold and the
+* cascodes 120 mV at slow_hot (at 1.08 V). When hot, XMPCA may leave saturation,
+* which costs
 * the ratio little, because it only sets XMPA's V_SD in the branch that PMIRROR
 * follows.
 * Both devices are large, because PCASCODE sets those margins directly.

@@ -11,7 +11,7 @@
 XMFP  VDD     XP    FOLLOWP  VSS  sg13_lv_nmos w=9u   l=4u    as=3.06p ad=3.06p ps=18.7u  pd=18.7u   ; 36 um2, since no auto-zero cancels its V_GS
 XMFN  VDD     XN    FOLLOWN  VSS  sg13_lv_nmos w=9u   l=4u    as=3.06p ad=3.06p ps=18.7u  pd=18.7u   ; 36 um2, since no auto-zero cancels its V_GS
 
-* sinks, 15 uA a side
+* sinks, about 13 uA a side at tt
 * The sink mismatch reaches the output undivided, as the follower's own does, so
 * each of the three units is two series pairs of unit devices in parallel: the
 * unit's current at four times its area. A single longer device would not do,

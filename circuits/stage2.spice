@@ -10,16 +10,17 @@ XM2P D2P D1P S2P VSS sg13_lv_nmos w=6u  l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=
 XM2N D2N D1N S2N VSS sg13_lv_nmos w=6u  l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
 
 * ---- degeneration -------------------------------------------------------------
-* 22.8 kOhm between sources, gain near 1.86
+* 19.4 kOhm between sources, gain near 1.98
 XRS  S2P S2N VSS rppd w=0.5u l=37.9u
 
 * ---- loads -------------------------------------------------------------------
-* 38.7 kOhm, a 0.39 V drop, which lifts stage 3's sources for its headroom at fast_hot
+* 38.7 kOhm, a 0.34 V drop at tt, which lifts stage 3's sources for its headroom
+* at fast_hot
 XRLP VDD D2P VSS rppd w=0.5u l=75.9u
 XRLN VDD D2N VSS rppd w=0.5u l=75.9u
 
 * ---- split tails -------------------------------------------------------------
-* two units a side, 10 uA
+* two units a side, about 9 uA at tt
 XMTP S2P NB  T2P VSS sg13_lv_nmos w=4u l=2u    ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMTN S2N NB  T2N VSS sg13_lv_nmos w=4u l=2u    ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMFP T2P PD_B VSS VSS sg13_lv_nmos w=2u l=0.13u      as=0.68p ad=0.68p ps=4.68u pd=4.68u

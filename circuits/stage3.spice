@@ -11,11 +11,11 @@ XM3P D3P D2P S3P VSS sg13_lv_nmos w=4u l=0.5u       as=1.36p ad=1.36p ps=8.68u  
 XM3N D3N D2N S3N VSS sg13_lv_nmos w=4u l=0.5u       as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
 * ---- degeneration -------------------------------------------------------------
-* 18.4 kOhm between sources, gain near 2.27
+* 18.4 kOhm between sources, gain near 2.22
 XRS  S3P S3N VSS rppd w=0.5u l=35.9u
 
 * ---- loads -------------------------------------------------------------------
-* 39.6 kOhm carrying 60% of the tail, a 0.35 V drop
+* 39.6 kOhm carrying 60% of the tail, a 0.31 V drop at tt
 XRLP VDD D3P VSS rppd w=0.5u l=77.7u
 XRLN VDD D3N VSS rppd w=0.5u l=77.7u
 
@@ -27,7 +27,7 @@ XMBP D3P PB  VDD VDD sg13_lv_pmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.6u  pd
 XMBN D3N PB  VDD VDD sg13_lv_pmos w=36u l=1u ng=6 as=8.64p ad=6.84p ps=50.6u  pd=38.3u
 
 * ---- split tails -------------------------------------------------------------
-* three units a side, 15 uA
+* three units a side, 13 uA at tt
 XMTP S3P NB  T3P VSS sg13_lv_nmos w=6u l=2u    ng=3 as=1.44p ad=1.44p ps=9.44u  pd=9.44u
 XMTN S3N NB  T3N VSS sg13_lv_nmos w=6u l=2u    ng=3 as=1.44p ad=1.44p ps=9.44u  pd=9.44u
 XMFP T3P PD_B VSS VSS sg13_lv_nmos w=3u l=0.13u     as=1.02p ad=1.02p ps=6.68u  pd=6.68u
