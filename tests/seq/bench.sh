@@ -1,0 +1,67 @@
+#!/bin/sh
+# ============================================================================
+# bench.sh: sequencer model bench and reset test, RTL and gates
+# ============================================================================
+set -eu
+cd "$(dirname "$0")/../.."
+
+kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell
+liberty=$kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+work=build/seq/bench
+rm -rf "$work"
+mkdir -p "$work"
+
+# ---- cell models and gate netlist ----------------------------------------------------
+make -s build/rtl/sg13g2_stdcell_icarus.v
+cells="build/rtl/sg13g2_stdcell_icarus.v $kit/verilog/sg13g2_udp.v"
+
+TMPDIR=/tmp yosys -q -l "$work/synth.log" -p "
+  read_liberty -lib $liberty
+  read_slang rtl/giraz_seq.sv
+  synth -top giraz_seq
+  dfflibmap -liberty $liberty
+  abc -liberty $liberty
+  opt_clean
+  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+  write_verilog -noattr -noexpr $work/giraz_seq_gates.v
+  tee -q -o $work/giraz_seq_gates_stat.txt stat -liberty $liberty"
+
+# ---- compile and run ---------------------------------------------------------------
+# value NAME LOG: the number on the log's "NAME: N" line, or a failure to run
+value() {
+  found=$(sed -n "s/^$1: \([0-9][0-9]*\)\$/\1/p" "$2" | tail -n 1)
+  [ -n "$found" ] || { echo "no '$1' line in $2" >&2; exit 1; }
+  echo "$found"
+}
+
+failures=0
+unknowns=0
+for netlist in rtl gates; do
+  case $netlist in
+    rtl)   design=rtl/giraz_seq.sv ;;
+    gates) design=$work/giraz_seq_gates.v ;;
+  esac
+
+  for bench in model reset; do
+    iverilog -g2012 -s tb_$bench -o "$work/tb_${bench}_$netlist.vvp" tests/seq/tb_$bench.sv "$design" $cells
+    vvp -n "$work/tb_${bench}_$netlist.vvp" > "$work/tb_${bench}_$netlist.log"
+    grep '^FAIL' "$work/tb_${bench}_$netlist.log" | head -n 20 || true
+  done
+
+  log=$work/tb_model_$netlist.log
+  checks=$(value "seq checks" "$log")
+  count=$(value "seq failures" "$log")
+  [ "$checks" -gt 0 ] || { echo "$netlist model bench made no checks" >&2; exit 1; }
+  echo "$netlist model bench: $count failures in $checks checks"
+  failures=$((failures + count))
+
+  log=$work/tb_reset_$netlist.log
+  samples=$(value "reset samples" "$log")
+  count=$(value "reset unknowns" "$log")
+  [ "$samples" -gt 0 ] || { echo "$netlist reset test took no samples" >&2; exit 1; }
+  echo "$netlist reset test: $count unknowns in $samples sampled outputs"
+  unknowns=$((unknowns + count))
+done
+
+echo "failures = $failures"
+echo "reset_unknowns = $unknowns"
