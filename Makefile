@@ -12,10 +12,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl gds
 
 # ---- sequencer for d_cosim ----------------------------------------------------------
-rtl: build/rtl/giraz_seq.vvp build/rtl/giraz_seq_cells.txt
+rtl: build/rtl/giraz_seq.vvp build/rtl/giraz_seq_cells.txt build/rtl/giraz_seq_gates.spice
 
 include rtl/Makefile.inc
 include rtl/synth.mk
+include rtl/gates.mk
 
 # ---- core layout ----------------------------------------------------------------
 gds: build/gds/core.gds

@@ -319,3 +319,11 @@ Symptom: with the interdigitated core, sample 23 at -40 °C stopped with 'timest
 Cause: the same numerical sensitivity as entry 33. The sample ran with any small change (default gmin, the trapezoidal method, a 20 ns PD edge).
 
 Fix: PD_IN falls over 20 ns. All 60 samples of the sign-off run then gave figures.
+
+## 40 Sleep current 1.68 µA at fast_hot with the sequencer at transistor level
+
+Symptom: with the sequencer's gate netlist (82 kit cells) simulated at transistor level in the sleep bench, the macro drew 1.678 µA asleep at fast_hot against the 1 µA limit: 0.141 µA in the analog blocks and 1.537 µA in the sequencer, of which 1.219 µA is leakage between clock edges and 0.318 µA the clock gate switching on the free clock (`signoff sim` of the sleep bench at fast_hot). At tt the whole macro drew 0.154 µA.
+
+Cause: the sign-off row had used a Liberty estimate (0.223 µA) read from the fast library, which is characterised at -40 °C. The cells' leakage rises about a hundredfold from tt to ff at 1.32 V and 105 °C (the measured leakage at tt, 0.012 µA, agrees with the typical library's sum within 2%), so the sequencer alone leaks more than the whole limit at fast_hot.
+
+Fix: not found yet. The attempts are the entries that follow.
