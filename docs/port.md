@@ -17,7 +17,7 @@ The macro is split where the signal changes impedance or timing, so that each bl
 | core | circuits/core.spice, layout/core.py | C_IN, the three stages and the clamp, drawn and extracted | |
 | giraz | circuits/giraz.spice | every analog block, with estimated wire loads outside the core | |
 
-The sequencer (rtl/giraz_seq.sv) runs beside the analog part in every whole-macro testbench, through ngspice's d_cosim under Icarus.
+The sequencer (rtl/giraz_seq.sv) runs beside the analog part in every whole-macro testbench, through ngspice's d_cosim under Icarus, except in the sleep testbench. There its gate netlist, synthesised by Yosys into the kit's standard cells, is simulated at transistor level, because its leakage is part of the sleep current.
 
 ## 2 Gain split
 
