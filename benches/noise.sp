@@ -35,6 +35,13 @@ LGP   xdut.xc.gp xdut.xc.d1p 1G
 LGN   xdut.xc.gn xdut.xc.d1n 1G
 LXP   xdut.xp    VCLAMP      1G
 LXN   xdut.xn    VCLAMP      1G
+* An operating point leaves the bootstrap capacitors uncharged, so the hold
+* switches would sit at a low gate voltage. Each top plate is held, for DC
+* only, at VDD - REFERENCE above its bottom plate, as in track.
+EBTP  BOOSTP     0 vol='v(xdut.xs.bottomp) + v(VDD) - v(xdut.xs.reference)'
+LBTP  xdut.xs.topp BOOSTP      1G
+EBTN  BOOSTN     0 vol='v(xdut.xs.bottomn) + v(VDD) - v(xdut.xs.reference)'
+LBTN  xdut.xs.topn BOOSTN      1G
 * charge stored across the clamp capacitors, crossed as in the core
 ECL   CLDIFF  0 vol='(v(xdut.xc.d3n) - v(xdut.xp)) - (v(xdut.xc.d3p) - v(xdut.xn))'
 RCD   CLDIFF  0 1meg

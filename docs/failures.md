@@ -327,3 +327,11 @@ Symptom: with the sequencer's gate netlist (82 kit cells) simulated at transisto
 Cause: the sign-off row had used a Liberty estimate (0.223 µA) read from the fast library, which is characterised at -40 °C. The cells' leakage rises about a hundredfold from tt to ff at 1.32 V and 105 °C (the measured leakage at tt, 0.012 µA, agrees with the typical library's sum within 2%), so the sequencer alone leaks more than the whole limit at fast_hot.
 
 Fix: not found yet. The attempts are the entries that follow.
+
+## 41 Sample-instant noise read low at slow_hot
+
+Symptom: the model bench's hold path gave a 30.8 ns time constant at tt, while the noise bench's sample run showed the output pole near 1.4 MHz. The noise bench gave 20.8 µV for the sample instant at slow_hot against 34.2 µV at tt.
+
+Cause: an operating point leaves the bootstrap capacitors uncharged, so in the noise bench's static track phase each hold switch gate sat near 1.06 V instead of the 1.3 to 1.45 V that it reaches in track. The switch's resistance then narrowed the noise bandwidth of the sample instant, most at slow_hot.
+
+Fix: the noise bench holds each top plate, for DC only and through 1 GH, at VDD − REFERENCE above its bottom plate, as the precharge leaves it (gate at 1.328 V at tt). The sample instant then gives 39.7, 39.3 and 39.8 µV and the whole estimate 56.6, 55.0 and 58.0 µV at tt, slow_hot and fast_hot (`signoff sim` of the noise bench at those corners), against 52.8, 43.8 and 57.5 µV before.
