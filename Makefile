@@ -7,7 +7,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gds sim unit test sweeps sweep-transfer sweep-offset clean
+.PHONY: all rtl gds sim unit test sweeps sweep-transfer sweep-offset plots clean
 
 all: rtl gds
 
@@ -48,6 +48,16 @@ sweep-transfer: rtl
 sweep-offset: rtl
 	$(SIGNOFF) sim signoff/giraz.toml offset --corner tt --samples 100 \
 	  --out build/sweeps/offset
+
+# ---- datasheet plots, from the last make test and sweeps ----------------------------------
+PYTHON_EXE  ?= python3
+ROUTED_GDS  := build/flow/results/ihp-sg13g2/giraz_seq/base/6_final.gds
+
+plots: docs/core_layout.png
+	$(PYTHON) docs/plot_transfer.py
+	$(PYTHON) docs/plot_datasheet.py gain offset wakeup
+	$(PYTHON) docs/plot_model.py build/signoff/giraz/spec/model/tt/model.json
+	$(PYTHON_EXE) flow/plot_routed.py $(ROUTED_GDS) docs/seq_routed.png
 
 clean:
 	rm -rf build

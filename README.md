@@ -35,7 +35,7 @@ The ADC's 2 pF per side must stay connected to OUTP and OUTN from TRK rising unt
 
 ## 3 Results
 
-Every figure below comes from one run of `make test` (`signoff run` on signoff/giraz.toml and signoff/core.toml) on the commit that carries this README. In that run every whole-macro bench simulates the core (C_IN, stages 1 to 3 and the clamp) as the netlist extracted from its drawn layout, and the bias, drivers, input switches and follower as schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The chain and bias benches simulate the stage and bias schematics alone. No figure comes from a model. A range gives the least and greatest value over the corners named. The table gives each row with its limit.
+Every figure below comes from one run of `make test` (`signoff run` on signoff/giraz.toml and signoff/core.toml) on the commit that carries this README. In that run every whole-macro bench simulates the core (C_IN, stages 1 to 3 and the clamp) as the netlist extracted from its drawn layout, and the bias, drivers, input switches and follower as schematics with estimated wire loads and junction areas. The sign-off tool labels such mixed figures "on the schematic". The chain and bias benches simulate the stage and bias schematics alone, and the sleep bench simulates the sequencer's gate netlist in the kit's standard cells at transistor level. Only the model rows come from the Python model. A range gives the least and greatest value over the corners named. The table gives each row with its limit, and the datasheet (docs/datasheet.md) gives every figure with its minimum, typical and maximum.
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
@@ -46,9 +46,9 @@ Every figure below comes from one run of `make test` (`signoff run` on signoff/g
 | power, active | at most 260 µW | 229.8 µW | tt | met |
 | offset, mean ± 3σ, 30 samples | within ±600 µV | −182 to +227 µV at -40 °C, −219 to +273 µV at 105 °C | tt | met |
 | offset_stretch | within ±250 µV | +273 µV at 105 °C | tt | missed (stretch, printed only) |
-| noise, input-referred, one sample | at most 180 µV rms | 43.8 to 57.5 µV | tt, slow_hot, fast_hot at 105 °C | met (estimate from .noise plus kT/C) |
+| noise, input-referred, one sample | at most 180 µV rms | 55.0 to 58.0 µV | tt, slow_hot, fast_hot at 105 °C | met (estimate from .noise plus kT/C) |
 | wakeup, error 2 µs after power-down release | at most 0.5% | 0.0002 to 0.0058% | all five | met, extracted core |
-| sleep_current | at most 1 µA | 0.365 µA (0.142 µA transistors, 0.223 µA sequencer Liberty estimate) | fast_hot | met |
+| sleep_current | at most 1 µA | 1.678 µA (0.141 µA analog, 1.537 µA sequencer as kit cells) | fast_hot | missed, pending |
 | startup, bias within 1% | at most 800 ns | 181 to 263 ns | all five | met |
 | stability, AZ loop phase margin | at least 60° | 98.5 to 99.9° | all five | met |
 | core settling (signoff/core.toml), last 100 ns before hold | at most 0.05% | 0.0004 to 0.014% | all five | met, extracted core |
@@ -57,10 +57,15 @@ Every figure below comes from one run of `make test` (`signoff run` on signoff/g
 | bias_supply (project row), NB change from 1.08 to 1.32 V | within ±2% | 0.18 to 0.32% | all five | met |
 | stage3_steering (project row), stage 3 ΔI/I at full scale | at most 0.45 | 0.17 to 0.39 | all five | met |
 | gain_spread (project row), offset samples' gain, mean ± 3σ | 13 to 19 V/V | 15.94 to 17.93 V/V at -40 °C, 13.99 to 15.17 V/V at 105 °C | tt | met, extracted core |
-| model_gain, model_power | | not built | | open |
-| seq_bench, seq_reset, flow rows | | not built | | open |
+| model_gain, model against transistor gain | at most 3% | 0.035 to 0.126% | all five | met (model) |
+| model_power (stretch), average at 1 kS/s | at most 1 µW | 0.651 µW | tt | met (model) |
+| seq_bench, reference-model bench on RTL and gates | 0 failures | 0 in 705,389 checks each | Icarus | met |
+| seq_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
+| flow_violations, stock OpenROAD flow | 0 | 0 | slow and fast | met |
+| flow_setup_slack, 5% derate | at least 0 ns | 9.144 ns | slow and fast | met |
+| flow_hold_slack, 5% derate | at least 0 ns | 0.109 ns | slow and fast | met |
 
-Both planted faults are caught in the same run: the start-up kick left out of the bias fails startup, and the clamp capacitors wired without the stage 3 crossing fail the core's LVS.
+The four planted faults are caught in the same run. The start-up kick left out of the bias fails startup. Stage 2's loads drawn at the degeneration's length fail function_tt (239 mV), and move the model's gain with the transistors' to 8.01 V/V (`signoff sim` of the model bench at tt on a patched copy). The clamp capacitors wired without the stage 3 crossing fail the core's LVS, and AZC released before AZ1 fails seq_bench.
 
 The benches also print figures for the design review (docs/design_review.rst). The table below gives them from the same run.
 
@@ -78,7 +83,8 @@ The benches also print figures for the design review (docs/design_review.rst). T
 | change of stage 1's tail and gain from 1.08 to 1.32 V (bias bench) | tail 5.6 to 8.1%, gain 2.0 to 3.7% | all five |
 | chain gain cold over hot (chain bench) | 1.10 (ss), 1.13 (ff) | outer four |
 | whole-macro gain cold over hot (transfer bench, rule 1.15) | 1.12 (ss), 1.16 (ff) | outer four |
-| sequencer sleep share, Liberty estimate | 0.198 µA clock gate, 0.025 µA leakage | fast_hot |
+| sequencer asleep at transistor level, leakage and clock gate | 1.219 µA leakage, 0.318 µA clock gate switching | fast_hot |
+| model stage gains 1, 2, 3 (model bench, extracted core) | 4.56 to 5.07, 1.93 to 2.04, 2.21 to 2.24 | all five |
 
 signoff/pending lists every row that is not met or not built, with its reason. Nothing else is skipped. The sweeps outside CI are in docs/sweeps.md. The figure below shows the seven held outputs of the transfer bench at each corner and their deviation from the best-fit line. It is written by docs/plot_transfer.py.
 
@@ -99,7 +105,7 @@ make sim     # the function bench at tt: held outputs, span, gain and active pow
 make test    # what CI runs: unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make rtl` builds the sequencer for ngspice's d_cosim with Icarus and counts its cells with Yosys. `bash .ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest, all served by PyPI) into build/venv and runs `make test`.
+`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `bash .ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest, all served by PyPI) into build/venv and runs `make test`.
 
 ## 5 Simulation time
 
@@ -127,10 +133,12 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 | path | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a file: bias, drv, insw, stage1, stage2, stage3, clamp, sfsh, and the levels above, core and giraz |
-| rtl/giraz_seq.sv | the sequencer |
-| benches/ | one ngspice deck a row, the shared fixture, the d_cosim include and the post scripts |
+| rtl/giraz_seq.sv | the sequencer, with its make rules for d_cosim, the cell count and the gate netlist |
+| model/giraz_model.py | the Python model of gain, settling, switch charge, kT/C, noise and average power |
+| flow/ | the stock OpenROAD flow of the sequencer, its constraints and timing script |
+| benches/ | one ngspice deck a row, the shared fixture, the d_cosim include, the post scripts and the model bench |
 | layout/ | the core's layout script, its picture script and make rules |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| tests/ | unit tests of the post scripts, the sequencer cases and the planted faults |
-| docs/ | design notes and the design failures met |
+| tests/ | unit tests of the post scripts, the model and the flow figures, the sequencer benches and the planted faults |
+| docs/ | the datasheet, design notes, the design failures met, and the plots with their generators |
 | docs/design_review.rst | the review findings with their fixes and results |
