@@ -106,7 +106,7 @@ The electrical characteristics are given below. VCLAMP is 0.95 V, the source is 
 | held output droop over the read window | 1 µs after PD | | 0.1 | 0.3 | µV | extracted, S |
 | model gain error against the transistors | two conversions at ±10 mV | 0.035 | 0.035 | 0.126 | % | model and extracted, S |
 
-The sleep current at fast_hot misses the specification's limit of 1 µA. The analog blocks draw 0.141 µA of it, and the sequencer's kit cells leak 1.219 µA at ff, 1.32 V and 105 °C, which is more than the whole limit. The offset at 105 °C misses the 250 µV stretch goal, which gates nothing. Every other figure meets its limit. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.67, 16.69, 14.79, 17.28 and 14.87 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.67, 16.68, 14.78, 17.27 and 14.85 V/V from the transistors.
+The sleep current at fast_hot misses the specification's limit of 1 µA. The analog blocks draw 0.141 µA of it, and the sequencer's kit cells leak 1.219 µA at ff, 1.32 V and 105 °C, which is more than the whole limit. Three changes to the sequencer reached 1.056 µA at best and were not adopted (docs/failures.md, entries 42 to 44), and a power-gated sequencer is estimated at 0.59 µA. The offset at 105 °C misses the 250 µV stretch goal, which gates nothing. Every other figure meets its limit. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.67, 16.69, 14.79, 17.28 and 14.87 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.67, 16.68, 14.78, 17.27 and 14.85 V/V from the transistors.
 
 ## 7 Typical performance
 

@@ -326,7 +326,7 @@ Symptom: with the sequencer's gate netlist (82 kit cells) simulated at transisto
 
 Cause: the sign-off row had used a Liberty estimate (0.223 µA) read from the fast library, which is characterised at -40 °C. The cells' leakage rises about a hundredfold from tt to ff at 1.32 V and 105 °C (the measured leakage at tt, 0.012 µA, agrees with the typical library's sum within 2%), so the sequencer alone leaks more than the whole limit at fast_hot.
 
-Fix: not found yet. The attempts are the entries that follow.
+Fix: not found. Three attempts are entries 42 to 44, and the row stays pending.
 
 ## 41 Sample-instant noise read low at slow_hot
 
@@ -335,3 +335,29 @@ Symptom: the model bench's hold path gave a 30.8 ns time constant at tt, while t
 Cause: an operating point leaves the bootstrap capacitors uncharged, so in the noise bench's static track phase each hold switch gate sat near 1.06 V instead of the 1.3 to 1.45 V that it reaches in track. The switch's resistance then narrowed the noise bandwidth of the sample instant, most at slow_hot.
 
 Fix: the noise bench holds each top plate, for DC only and through 1 GH, at VDD − REFERENCE above its bottom plate, as the precharge leaves it (gate at 1.328 V at tt). The sample instant then gives 39.7, 39.3 and 39.8 µV and the whole estimate 56.6, 55.0 and 58.0 µV at tt, slow_hot and fast_hot (`signoff sim` of the noise bench at those corners), against 52.8, 43.8 and 57.5 µV before.
+
+## 42 Sleep current: low-leakage mapping of the sequencer (attempt 1)
+
+Symptom: entry 40. A per-cell inventory of the sequencer asleep at fast_hot (each cell at its asleep input state, from a logic-only deck of the gate netlist at ff, 1.32 V and 105 °C with the clock running, which reproduced 1.536 µA) put 645 nA in the 15 flip-flops (dfrbpq_1, 43 nA each), 93 nA in 14 nand2_1 and 84 nA in 7 a21o_1, and the clock gate's own CLK input inverter drew 0.32 µA of crossover current on the free clock. dfrbpq_1 is already the kit's flip-flop that leaks least (39 to 49 nA, against 42 to 58 nA for dfrbp_1), and holding it in reset saves almost nothing.
+
+Cause: the mapping did not weigh leakage. A NAND with its inputs high leaks 18 to 36 nA, and with its inputs low under 1 nA.
+
+Fix tried: abc mapped against a copy of the typical library whose cell areas were replaced by the slow 125 °C library's leakage. The sequencer drew 1.522 µA (1.204 µA between clock edges), 1% less, with the sequencer benches still passing. A dont_use set on the leakiest gates gave 1.538 µA. Not kept, because the mapping alone cannot reach the limit.
+
+## 43 Sleep current: sequencer with two flip-flops fewer (attempt 2)
+
+Symptom: entry 42, attempt 1 left 1.52 µA in the sequencer.
+
+Cause: 54% of the sequencer's leakage sits in its flip-flops, and after a conversion the step counter was left at 29, so the asleep state was not the reset state.
+
+Fix tried: the RTL was rewritten with the same port behaviour: a 4-bit count that is 0 when idle, decoded with the outputs as context, no separate running flag, AZC and ZERO following AZ1 as a shift chain, and the clock enable START | ~PD | VALID | ~reset_n (50 cells, 13 flip-flops). The reference-model bench, the reset test and the directed cases gave 0 failures, and the sequencer drew 1.190 µA at fast_hot (0.872 µA between edges), so the macro would draw about 1.33 µA. Not kept, because the shift chain fixes the release cycles that the sequencer's parameters set, and the row is still missed.
+
+## 44 Sleep current: clock pre-gate ahead of the clock gate (attempt 3)
+
+Symptom: entry 43 left 0.319 µA of clock-gate switching on the free clock.
+
+Cause: the clock gate's CLK input inverter sees every edge of the free clock, and a bare inverter on CLK draws 0.24 µA at fast_hot, while a NAND gate with its other input low draws 0.002 µA.
+
+Fix tried: attempt 2 with a set-reset latch of kit NOR gates and an AND gate that passes CLK to the clock gate only while it is enabled. The full sleep bench then gave 1.056 µA for the whole macro at fast_hot (analog 0.141 µA, sequencer 0.915 µA, of which 0.911 µA leakage), 5.6% over the limit, with the sequencer benches passing. Not kept, because the latch is a combinational loop that the OpenROAD flow cannot time and puts a second cell on the free clock, which is an architecture change that needs the plan reviewed, and the row is still missed.
+
+Remaining route (estimated, not built): every cell but the clock gate, its enable, the reset synchroniser and output isolation behind one sg13_lv_pmos header (20/0.13 µm drops 55 mV at the sequencer's worst 1 ns current at slow_cold and leaks 113 to 142 nA off at fast_hot) would bring the sequencer to about 0.45 µA and the macro to about 0.59 µA. It needs a power-gated domain with isolation that holds PD asserted, and a reviewed plan.
