@@ -109,7 +109,7 @@ make test    # what CI runs: unit tests, then signoff run on each configuration 
 
 ## 5 Simulation time
 
-Every bench runs one ngspice process per corner and sample, with `set num_threads=1`. The table gives each bench's runs and its time when run alone with `signoff sim` on 8 cores, with the core extracted, on the commit that carries this README.
+Every bench runs one ngspice process per corner and sample, with `set num_threads=1`. The table gives each bench's runs and its time when run alone with `signoff sim` on 8 cores, with the core extracted. The function to seqcases rows were measured on the layout of this commit before the model, sequencer and flow benches were added. The sleep, model, seq and flow rows were measured while they were written, the sleep bench at fast_hot, the model bench at each corner, and the flow with other work sharing the machine.
 
 | bench | runs | wall time | CPU time |
 |---|---|---|---|
@@ -118,13 +118,16 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 | offset | 60 | 49 s | 363 s |
 | noise | 3 | 7 s | 16 s |
 | wakeup | 5 | 24 s | 103 s |
-| sleep | 1 | 21 s | 21 s |
+| sleep (sequencer as kit cells) | 1 | about 10 min | 9 min 48 s |
+| model | 5 | | 125 to 176 s a corner |
 | startup | 5 | 5 s | 19 s |
 | azloop | 5 | 4 s | 16 s |
 | bias | 5 | 2 s | 6 s |
 | chain | 5 | 2 s | 6 s |
 | core (signoff/core.toml) | 5 | 8 s | 27 s |
 | seqcases | 1 | under 1 s | under 1 s |
+| seq (RTL and gate netlist) | 1 | 16 s | |
+| flow (stock OpenROAD flow, 2 threads) | 1 | 79 to 132 s | |
 
 `make test` (unit tests and both sign-off runs, with the planted faults, DRC, LVS and extraction) took 1 min 47 s of wall time. A whole CI run on a clean clone with an empty HOME, including the Python package installs and the layout build, took 139 s. Each CI run prints its own wall time at its end.
 
