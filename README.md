@@ -105,7 +105,7 @@ make sim     # the function bench at tt: held outputs, span, gain and active pow
 make test    # what CI runs: unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `bash .ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest, all served by PyPI) into build/venv and runs `make test`.
+`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `bash .ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest, all served by PyPI) into build/venv and runs `make test` with build/venv/bin first on PATH, because the model bench runs `python3` and needs numpy and scipy. The flow needs the OpenROAD flow in $FLOW_HOME, and the plot tests need $PYTHON_EXE, a Python with the klayout module.
 
 ## 5 Simulation time
 
