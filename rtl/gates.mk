@@ -26,9 +26,12 @@ GATES_SCRIPT := read_liberty -lib $(GATES_LIBERTY); \
                 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
                 insbuf -buf sg13g2_buf_1 A X; \
                 opt_clean -purge; \
-                write_json build/rtl/giraz_seq_gates.json
+                write_json build/rtl/giraz_seq_gates.json; \
+                write_verilog -noattr -noexpr build/rtl/giraz_seq_gates.v
 
-build/rtl/giraz_seq_gates.json: rtl/giraz_seq.sv $(GATES_LIBERTY)
+# The Verilog copy is the netlist that the sequencer benches run in Icarus, so
+# they check exactly the cells that the sleep bench simulates.
+build/rtl/giraz_seq_gates.json build/rtl/giraz_seq_gates.v &: rtl/giraz_seq.sv $(GATES_LIBERTY)
 	mkdir -p $(@D)
 	TMPDIR=/tmp $(YOSYS) -q -l build/rtl/giraz_seq_gates.log -p '$(GATES_SCRIPT)'
 

@@ -6,25 +6,14 @@ set -eu
 cd "$(dirname "$0")/../.."
 
 kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell
-liberty=$kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 work=build/seq/bench
 rm -rf "$work"
 mkdir -p "$work"
 
 # ---- cell models and gate netlist ----------------------------------------------------
-make -s build/rtl/sg13g2_stdcell_icarus.v
+# The gate netlist is the one that the sleep bench simulates (rtl/gates.mk).
+make -s build/rtl/sg13g2_stdcell_icarus.v build/rtl/giraz_seq_gates.v
 cells="build/rtl/sg13g2_stdcell_icarus.v $kit/verilog/sg13g2_udp.v"
-
-TMPDIR=/tmp yosys -q -l "$work/synth.log" -p "
-  read_liberty -lib $liberty
-  read_slang rtl/giraz_seq.sv
-  synth -top giraz_seq
-  dfflibmap -liberty $liberty
-  abc -liberty $liberty
-  opt_clean
-  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-  write_verilog -noattr -noexpr $work/giraz_seq_gates.v
-  tee -q -o $work/giraz_seq_gates_stat.txt stat -liberty $liberty"
 
 # ---- compile and run ---------------------------------------------------------------
 # value NAME LOG: the number on the log's "NAME: N" line, or a failure to run
@@ -39,7 +28,7 @@ unknowns=0
 for netlist in rtl gates; do
   case $netlist in
     rtl)   design=rtl/giraz_seq.sv ;;
-    gates) design=$work/giraz_seq_gates.v ;;
+    gates) design=build/rtl/giraz_seq_gates.v ;;
   esac
 
   for bench in model reset; do
