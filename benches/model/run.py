@@ -7,6 +7,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -439,10 +440,18 @@ def run_logic(runner, common):
 
 
 def run_gain(runner, common):
-    with open(os.path.join(ROOT, "benches", "seq_cosim.inc")) as handle:
-        cosim = handle.read().replace("$ROOT", ROOT)
-    if not os.path.exists(os.path.join(ROOT, "build", "rtl", "giraz_seq.vvp")):
+    # ngspice lowercases the strings of a .model line, so an absolute path to
+    # the sequencer breaks in any folder with capitals. A copy in the run
+    # folder, where ngspice starts, is named relatively instead.
+    vvp = os.path.join(ROOT, "build", "rtl", "giraz_seq.vvp")
+    if not os.path.exists(vvp):
         raise BenchError("build/rtl/giraz_seq.vvp is missing: run make rtl")
+    shutil.copy(vvp, runner.path("giraz_seq.vvp"))
+    with open(os.path.join(ROOT, "benches", "seq_cosim.inc")) as handle:
+        cosim = handle.read()
+    if "$ROOT/build/rtl/giraz_seq.vvp" not in cosim:
+        raise BenchError("benches/seq_cosim.inc no longer names $ROOT/build/rtl/giraz_seq.vvp")
+    cosim = cosim.replace("$ROOT/build/rtl/giraz_seq.vvp", "./giraz_seq.vvp")
     path = runner.path("seq_cosim.inc")
     with open(path, "w") as handle:
         handle.write(cosim)

@@ -361,3 +361,11 @@ Cause: the clock gate's CLK input inverter sees every edge of the free clock, an
 Fix tried: attempt 2 with a set-reset latch of kit NOR gates and an AND gate that passes CLK to the clock gate only while it is enabled. The full sleep bench then gave 1.056 µA for the whole macro at fast_hot (analog 0.141 µA, sequencer 0.915 µA, of which 0.911 µA leakage), 5.6% over the limit, with the sequencer benches passing. Not kept, because the latch is a combinational loop that the OpenROAD flow cannot time and puts a second cell on the free clock, which is an architecture change that needs the plan reviewed, and the row is still missed.
 
 Remaining route (estimated, not built): every cell but the clock gate, its enable, the reset synchroniser and output isolation behind one sg13_lv_pmos header (20/0.13 µm drops 55 mV at the sequencer's worst 1 ns current at slow_cold and leaks 113 to 142 nA off at fast_hot) would bring the sequencer to about 0.45 µA and the macro to about 0.59 µA. It needs a power-gated domain with isolation that holds PD asserted, and a reviewed plan.
+
+## 45 Model bench lost its sequencer in a folder with capitals
+
+Symptom: in a clean clone under a temporary folder with capital letters, the model bench's transistor gain run found no VALID edge at any corner, and ngspice reported that it could not open the sequencer's build for d_cosim.
+
+Cause: the bench wrote the absolute path of build/rtl/giraz_seq.vvp into the d_cosim .model line, and ngspice lowercases the strings of a .model line.
+
+Fix: the bench copies the sequencer build into its run folder and names it relatively, as the plain decks' runs do. A copy of the project under a folder with capitals then gave the same figures at tt (model 15.673, transistors 15.668 V/V).
