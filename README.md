@@ -129,7 +129,7 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 | seq (RTL and gate netlist) | 1 | 16 s | |
 | flow (stock OpenROAD flow, 2 threads) | 1 | 79 to 132 s | |
 
-`make test` (unit tests and both sign-off runs, with the planted faults, DRC, LVS and extraction) took 21 min 49 s of wall time with other work sharing the machine. A whole CI run on a clean clone with an empty HOME, including the Python package installs, the layout build and the stock flow, took 1,168 s (19 min 28 s), most of it the sleep bench's single run. Each CI run prints its own wall time at its end.
+`make test` (unit tests and both sign-off runs, with the planted faults, DRC, LVS and extraction) took 21 min 49 s of wall time with other work sharing the machine. A whole CI run on a clean clone with an empty HOME, including the Python package installs, the layout build and the stock flow, took 1,210 s (20 min 10 s), most of it the sleep bench's single run. Each CI run prints its own wall time at its end.
 
 ## 6 Files
 
