@@ -16,11 +16,11 @@
 * ---- clock, reset and requests -----------------------------------------------------------
 * START is held for one cycle after a rising CLK edge, as a synchronous input
 VCLK  CLK   0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-VRST  RST_N 0 pwl(0 {vdd} 5n {vdd} 6n 0 120n 0 121n {vdd})
+VRST  RST_N 0 pwl(0 0 120n 0 121n {vdd})
 VSTA  START 0 pwl(0 0 260n 0 261n {vdd} 360n {vdd} 361n 0
 +                 3660n 0 3661n {vdd} 3760n {vdd} 3761n 0)
 VKEEP KEEP  0 0
-XSEQ  CLK RST_N START KEEP PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN VALID giraz_seq_cosim
+XSEQ  VDD 0 CLK RST_N START KEEP PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN VALID giraz_seq_cosim
 
 * ---- shunt voltage, +15 mV then -15 mV while asleep ---------------------------------------------
 VSP   SRCP  0 pwl(0 15m 3000n 15m 3100n -15m)

@@ -16,7 +16,7 @@
 * ---- clock, reset and requests -----------------------------------------------------------
 * KEEP holds the macro awake, so each START runs a full auto-zero and sample
 VCLK  CLK   0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-VRST  RST_N 0 pwl(0 {vdd} 5n {vdd} 6n 0 120n 0 121n {vdd})
+VRST  RST_N 0 pwl(0 0 120n 0 121n {vdd})
 VSTA  START 0 pwl(0 0
 +                 260n 0 261n {vdd} 360n {vdd} 361n 0
 +                 2460n 0 2461n {vdd} 2560n {vdd} 2561n 0
@@ -26,7 +26,7 @@ VSTA  START 0 pwl(0 0
 +                 11260n 0 11261n {vdd} 11360n {vdd} 11361n 0
 +                 13460n 0 13461n {vdd} 13560n {vdd} 13561n 0)
 VKEEP KEEP  0 {vdd}
-XSEQ  CLK RST_N START KEEP PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN VALID giraz_seq_cosim
+XSEQ  VDD 0 CLK RST_N START KEEP PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN VALID giraz_seq_cosim
 
 * ---- shunt voltage, stepped at each START ------------------------------------------------------
 VSP   SRCP  0 pwl(0 -15m

@@ -22,6 +22,12 @@ export FAST_LIB_FILES     = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES      = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES          = $(TYP_LIB_FILES)
 
+# ---- supply ------------------------------------------------------------------------
+# The cells sit on VDD_SEQ behind pgate's header, so the grid and the block's
+# supply pin take that name. flow/run.sh writes the grid script.
+export PDN_TCL            = $(GIRAZ_PDN_TCL)
+export PWR_NETS_VOLTAGES  = VDD_SEQ 1.2
+
 # ---- floorplan and placement ------------------------------------------------------
 export CORE_UTILIZATION   = 30
 export PLACE_DENSITY      = 0.60

@@ -5,11 +5,24 @@
 
 current_design giraz_seq
 
+# ---- clock pass -------------------------------------------------------------------
+# Least and greatest delay of pgate's clock pass, from the CLK pin to CLK_SEQ.
+# START and KEEP pass gates of the same structure and size in pgate, so the
+# same two figures bound their delay too. Both are estimates until pgate's
+# bench measures the pass.
+set pass_delay_min 0.10
+set pass_delay_max 0.60
+
 # ---- clock ------------------------------------------------------------------------
 set clk_period 100.0
 create_clock -name CLK -period $clk_period [get_ports CLK]
 set_clock_uncertainty -setup 0.2  [get_clocks CLK]
 set_clock_uncertainty -hold  0.05 [get_clocks CLK]
+
+# The pass is source latency, early and late, so a hold check sets the
+# fastest pass against the slowest and no corner of pgate is assumed.
+set_clock_latency -source -early $pass_delay_min [get_clocks CLK]
+set_clock_latency -source -late  $pass_delay_max [get_clocks CLK]
 
 # ---- drivers, loads and limits ----------------------------------------------------
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -26,20 +39,31 @@ if { [info exists ::env(GIRAZ_ARRIVAL_TCL)] } {
 }
 set outside [at_mean_arrival CLK]
 
-# START and KEEP come from logic on the same clock.
+# START and KEEP come from logic on the same clock, through pgate's gates.
+# OpenSTA adds the clock's source latency to an input delay, so a hold check
+# launches them after the fastest pass and captures after the slowest.
 set_input_delay  {*}$outside -max 30.0 [get_ports {START KEEP}]
 set_input_delay  {*}$outside -min 0.0  [get_ports {START KEEP}]
 
 # The phases drive the analog phase buffers, whose switches settle over whole
 # cycles, so each output is allowed half the period from the clock edge.
-set_output_delay {*}$outside -max 50.0 [all_outputs]
-set_output_delay {*}$outside -min 0.0  [all_outputs]
+# pgate samples SLEEP at the next falling edge of CLK, so SLEEP must settle
+# about ten nanoseconds ahead of it.
+set phases [get_ports {PD AZ1 AZC ZERO SIG TRK VALID}]
+set_output_delay {*}$outside -max 50.0 $phases
+set_output_delay {*}$outside -max 60.0 [get_ports SLEEP]
+
+# No receiver of an output is clocked after the pass, so the hold budget
+# gives back the pass's spread. Otherwise the timer sets the pass early
+# against itself late and puts delay cells on every output.
+set pass_spread [expr {$pass_delay_max - $pass_delay_min}]
+set_output_delay {*}$outside -min $pass_spread [all_outputs]
 
 # ---- asynchronous reset -----------------------------------------------------------
-# RST_N is asserted at any time and released through reset_sync, so it keeps
-# only a bound on its wire to the synchroniser and no hold check. Its input
-# delay is nominal and only keeps check_setup clean, because the bound below
-# replaces the recovery check.
+# RST_N is pgate's RUN, asserted at any time and released through
+# reset_sync, so it keeps only a bound on its wire to the synchroniser and no
+# hold check. Its input delay is nominal and only keeps check_setup clean,
+# because the bound below replaces the recovery check.
 set_input_delay  0.0 {*}$outside [get_ports RST_N]
 set_max_delay    10.0 -ignore_clock_latency -from [get_ports RST_N]
 set_false_path   -hold -from [get_ports RST_N]

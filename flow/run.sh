@@ -20,6 +20,16 @@ export GIRAZ_ARRIVAL_TCL
 rm -rf "$work"
 mkdir -p "$work/sta"
 
+# ---- power grid on VDD_SEQ ----------------------------------------------------------
+# The platform's grid script is copied with the cells' supply renamed VDD_SEQ,
+# the net that pgate's header switches, so the block's supply pin takes that name.
+platform_pdn=$FLOW_HOME/platforms/ihp-sg13g2/pdn.tcl
+sed -e 's/-net {VDD}/-net {VDD_SEQ}/' -e 's/-power {VDD}/-power {VDD_SEQ}/' \
+  "$platform_pdn" > "$work/pdn.tcl"
+renamed=$(grep -c 'VDD_SEQ' "$work/pdn.tcl" || true)
+[ "$renamed" -eq 4 ] || { echo "$platform_pdn: expected 4 VDD nets to rename, found $renamed" >&2; exit 1; }
+export GIRAZ_PDN_TCL="$work/pdn.tcl"
+
 # ---- stock flow -------------------------------------------------------------------
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
      FLOW_VARIANT=base NUM_CORES=2 > "$work/flow.log" 2>&1; then

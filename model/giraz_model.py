@@ -57,8 +57,9 @@ class Sequence:
 
     @property
     def clocked_time(self):
-        """t_clk = (SIGNAL_OPEN + HOLD_WINDOW + 1) / f_clk: the gated clock
-        runs from the accepting edge to the end of the read window."""
+        """t_clk = (SIGNAL_OPEN + HOLD_WINDOW + 1) / f_clk: the sequencer's
+        domain is powered and clocked from the wake edge to the sleep entry
+        half a cycle after the read window ends."""
         return self.seconds(self.signal_open + self.hold_window + 1)
 
     @property
@@ -136,8 +137,8 @@ class Power:
     vdd:            float         # V
     awake_charge:   dict          # C, each analog block from PD release to PD
     sleep_analog:   float         # A
-    logic_awake:    float         # A, sequencer with its clock running
-    logic_sleep:    float         # A, sequencer with the clock gate closed
+    logic_awake:    float         # A, pgate and the powered sequencer domain, clocked
+    logic_sleep:    float         # A, pgate and its header off, clock running
 
 
 # ----------------------------------------------------------------------------

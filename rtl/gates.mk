@@ -8,7 +8,7 @@ YOSYS         ?= yosys
 PYTHON        ?= python3
 GATES_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 GATES_SPICE   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-GATES_PORTS   := CLK RST_N START KEEP PD AZ1 AZC ZERO SIG TRK VALID
+GATES_PORTS   := CLK RST_N START KEEP PD AZ1 AZC ZERO SIG TRK VALID SLEEP
 
 # Every net between cells gets 1 fF for each pin on it, an estimate of local
 # routing in a block of this size until the flow's extraction replaces it.

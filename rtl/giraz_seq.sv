@@ -12,7 +12,8 @@ module giraz_seq #(
   parameter int SIGNAL_CLOSE = 12,
   parameter int HOLD         = 18,
   parameter int SIGNAL_OPEN  = 19,
-  parameter int HOLD_WINDOW  = 10
+  parameter int HOLD_WINDOW  = 10,
+  parameter int WAKE_STEP    = 2
 ) (
   input  logic CLK,
   input  logic RST_N,
@@ -24,47 +25,27 @@ module giraz_seq #(
   output logic ZERO,
   output logic SIG,
   output logic TRK,
-  output logic VALID
+  output logic VALID,
+  output logic SLEEP
 );
 
   localparam int WINDOW_END = SIGNAL_OPEN + HOLD_WINDOW;
   localparam int STEP_BITS  = $clog2(WINDOW_END + 1);
 
-  logic                 gated_clock;
-  logic                 clock_enable;
   logic [1:0]           reset_sync;
   logic                 reset_n;
   logic                 running;
   logic [STEP_BITS-1:0] step;
   logic [STEP_BITS-1:0] next_step;
   logic                 busy;
-  logic                 window;
-  logic                 awake;
   logic                 accept;
-
-  // ---------------------------------------------------------------------------
-  // Clock gate
-  // ---------------------------------------------------------------------------
-
-  // START reaches the gate's latch directly, so nothing but this cell toggles
-  // on the free-running clock while the macro sleeps.
-  assign clock_enable = START | busy | window | awake | ~reset_n;
-
-  sg13g2_slgcp_1 clock_gate (
-    .GCLK (gated_clock),
-    .GATE (clock_enable),
-    .CLK  (CLK),
-    .SCE  (1'b0)
-  );
+  logic                 idle_next;
 
   // ---------------------------------------------------------------------------
   // Reset synchroniser
   // ---------------------------------------------------------------------------
 
-  // The gate stays enabled until reset_n is high, so the release completes
-  // without a START. RST_N falling sets the enable asynchronously, and the
-  // runt clock that can follow is harmless because every flop is held.
-  always_ff @(posedge gated_clock or negedge RST_N)
+  always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
@@ -77,22 +58,26 @@ module giraz_seq #(
   // A START sampled at the edge that opens SIG would close ZERO at the same
   // edge, so busy covers that edge too.
   assign busy      = running && (step < SIGNAL_OPEN);
-  assign window    = running && !busy;
-  assign awake     = !PD;
   assign accept    = START && !busy;
   assign next_step = step + 1'b1;
+  assign idle_next = !running || (next_step == WINDOW_END);
 
-  always_ff @(posedge gated_clock or negedge reset_n)
+  // The domain leaves reset running, at the step that the wake and the
+  // synchroniser have already taken, with the outputs of cycle 0. pgate shows
+  // those same values while it isolates the domain, so WAKE_STEP must stay
+  // below AZ1_OPEN.
+  always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
-      running <= 1'b0;
-      step    <= '0;
-      PD      <= 1'b1;
-      AZ1     <= 1'b0;
-      AZC     <= 1'b0;
-      ZERO    <= 1'b0;
+      running <= 1'b1;
+      step    <= WAKE_STEP;
+      PD      <= 1'b0;
+      AZ1     <= 1'b1;
+      AZC     <= 1'b1;
+      ZERO    <= 1'b1;
       SIG     <= 1'b0;
       TRK     <= 1'b0;
       VALID   <= 1'b0;
+      SLEEP   <= 1'b0;
     end else if (accept) begin
       running <= 1'b1;
       step    <= '0;
@@ -103,6 +88,7 @@ module giraz_seq #(
       SIG     <= 1'b0;
       TRK     <= 1'b0;
       VALID   <= 1'b0;
+      SLEEP   <= 1'b0;
     end else begin
       if (running) begin
         step <= next_step;
@@ -132,8 +118,12 @@ module giraz_seq #(
         end
       end
 
-      // KEEP released while idle
-      if (!busy && awake && !KEEP) PD <= 1'b1;
+      // KEEP released in the window or while idle
+      if (!busy && !KEEP) PD <= 1'b1;
+
+      // pgate powers the domain down at the next falling edge unless START
+      // is high there.
+      SLEEP <= idle_next && !KEEP;
     end
 
 endmodule

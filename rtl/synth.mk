@@ -7,8 +7,7 @@ PDK_ROOT        ?= /opt/pdk
 YOSYS           ?= yosys
 LIBERTY_TYPICAL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-# The clock gate is read as a blackbox, so it is counted as the instantiated
-# cell. abc writes its scratch files under TMPDIR, which must be writable.
+# abc writes its scratch files under TMPDIR, which must be writable.
 SYNTH_SCRIPT := read_liberty -lib $(LIBERTY_TYPICAL); \
                 read_slang rtl/giraz_seq.sv; \
                 synth -top giraz_seq; \

@@ -162,44 +162,15 @@ def test_device_geometry_by_its_nodes():
 
 
 def test_cells_list():
-    assert bench.read_cells("sg13g2_inv_1 7\nsg13g2_slgcp_1 1\n") == {
-        "sg13g2_inv_1": 7, "sg13g2_slgcp_1": 1}
+    assert bench.read_cells("sg13g2_inv_1 7\nsg13g2_dfrbpq_1 13\n") == {
+        "sg13g2_inv_1": 7, "sg13g2_dfrbpq_1": 13}
 
 
-@pytest.mark.parametrize("text", ["sg13g2_inv_1 x\nsg13g2_slgcp_1 1\n",
-                                  "sg13g2_inv_1 2\nsg13g2_inv_1 2\nsg13g2_slgcp_1 1\n",
-                                  "sg13g2_inv_1 2\n", "sg13g2_inv_1\n"])
+@pytest.mark.parametrize("text", ["sg13g2_inv_1 x\n", "sg13g2_inv_1 2\nsg13g2_inv_1 2\n",
+                                  "sg13g2_inv_1 0\n", "sg13g2_inv_1\n", ""])
 def test_garbled_cells_list_fails(text):
     with pytest.raises(bench.BenchError):
         bench.read_cells(text)
-
-
-PINS = {"sg13g2_slgcp_1": ["GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"],
-        "sg13g2_dfrbpq_1": ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"],
-        "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"],
-        "broken": ["X", "Y", "A", "VDD", "VSS"]}
-
-
-def test_logic_instances_wire_clock_reset_and_outputs():
-    cells = {"sg13g2_slgcp_1": 1, "sg13g2_dfrbpq_1": 2, "sg13g2_nand2_1": 1}
-    lines = bench.logic_instances(cells, PINS, list(cells), "VDDL").splitlines()
-    assert lines[0] == "Xsg13g2_slgcp_1_0 GCLK CLK GATE 0 VDDL 0 sg13g2_slgcp_1"
-    assert lines[2] == ("Xsg13g2_dfrbpq_1_1 sg13g2_dfrbpq_1_1_Q GCLK 0 RESET_B VDDL 0 "
-                        "sg13g2_dfrbpq_1")
-    assert lines[3] == "Xsg13g2_nand2_1_0 sg13g2_nand2_1_0_Y 0 0 VDDL 0 sg13g2_nand2_1"
-    assert bench.is_flop(PINS["sg13g2_dfrbpq_1"]) and not bench.is_flop(PINS["sg13g2_nand2_1"])
-
-
-def test_cell_with_two_outputs_fails():
-    with pytest.raises(bench.BenchError):
-        bench.logic_instances({"broken": 1}, PINS, ["broken"], "VDDL")
-
-
-def test_cell_pins_from_the_kit_text():
-    text = ".subckt sg13g2_inv_1 Y A VDD VSS\nXN Y A VSS VSS sg13_lv_nmos\n.ends\n"
-    assert bench.cell_pins(text, ["sg13g2_inv_1"]) == {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
-    with pytest.raises(bench.BenchError):
-        bench.cell_pins(text, ["sg13g2_nand2_1"])
 
 
 # ----------------------------------------------------------------------------

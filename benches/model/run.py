@@ -32,9 +32,6 @@ RATE        = 1e3        # S/s, the specification's average-power rate
 STDCELL     = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
                            "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
-OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "GCLK"}
-CLOCK_GATE  = "sg13g2_slgcp_1"
-
 
 class BenchError(Exception):
     pass
@@ -193,17 +190,6 @@ def device_geometry(netlist_text, model_name, nodes):
     raise BenchError(f"no {model_name} between {nodes[0]} and {nodes[1]}")
 
 
-def cell_pins(stdcell_text, names):
-    pins = {}
-    for name in names:
-        found = re.findall(rf"^\.subckt\s+{re.escape(name)}\s+(.+)$", stdcell_text,
-                           re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise BenchError(f"cell {name}: {len(found)} subcircuits in the kit's netlist")
-        pins[name] = found[0].split()
-    return pins
-
-
 def read_cells(text):
     cells = {}
     for line in text.splitlines():
@@ -215,38 +201,9 @@ def read_cells(text):
         if fields[0] in cells:
             raise BenchError(f"cells list: {fields[0]} listed twice")
         cells[fields[0]] = int(fields[1])
-    if cells.get(CLOCK_GATE) != 1:
-        raise BenchError(f"cells list: one {CLOCK_GATE} expected")
+    if not cells:
+        raise BenchError("cells list: empty")
     return cells
-
-
-def logic_instances(cells, pins, names, supply):
-    """Instance lines for the named cells on the given supply: the clock gate
-    on CLK and GATE, every flop on GCLK with D low and RESET_B from its
-    source, every other input low."""
-    lines = []
-    for name in names:
-        ports = pins[name]
-        outputs = [pin for pin in ports if pin in OUTPUT_PINS]
-        if len(outputs) != 1 or ports[-2:] != ["VDD", "VSS"]:
-            raise BenchError(f"cell {name}: pins {ports} not understood")
-        for k in range(cells[name]):
-            nodes = []
-            for pin in ports[:-2]:
-                if name == CLOCK_GATE:
-                    nodes.append({"GCLK": "GCLK", "CLK": "CLK", "GATE": "GATE"}.get(pin, "0"))
-                elif pin in OUTPUT_PINS:
-                    nodes.append(f"{name}_{k}_{pin}")
-                elif pin in ("CLK", "RESET_B"):
-                    nodes.append({"CLK": "GCLK", "RESET_B": "RESET_B"}[pin])
-                else:
-                    nodes.append("0")
-            lines.append(f"X{name}_{k} " + " ".join(nodes + [supply, "0", name]))
-    return "\n".join(lines)
-
-
-def is_flop(pins):
-    return "CLK" in pins and "Q" in pins
 
 
 # ----------------------------------------------------------------------------
@@ -408,35 +365,27 @@ def run_sleep(runner, common):
 
 
 def run_logic(runner, common):
-    """Sequencer currents asleep and awake. The clock gate and the flops on
-    its output run at 10 MHz, and every other cell is held at rest, so the
-    combinational cells' switching while awake is left out."""
+    """pgate and the sequencer's gate netlist on VDD_SEQ, both at transistor
+    level: the supply current asleep with the clock running, and while the
+    domain is powered and steps through a conversion after a wake."""
     with open(os.path.join(ROOT, "build", "rtl", "giraz_seq_cells.txt")) as handle:
         cells = read_cells(handle.read())
-    with open(STDCELL) as handle:
-        pins = cell_pins(handle.read(), cells)
-    flops = sorted(name for name in cells if is_flop(pins[name]))
-    others = sorted(name for name in cells if name not in flops and name != CLOCK_GATE)
-    if not flops:
-        raise BenchError("cells list: no flop")
+    gates = os.path.join(ROOT, "build", "rtl", "giraz_seq_gates.spice")
+    if not os.path.exists(gates):
+        raise BenchError("build/rtl/giraz_seq_gates.spice is missing: run make rtl")
     cycle = 100e-9
-    clock = runner.simulate("logic_clock", {
-        **common, "STDCELL": STDCELL,
-        "CELLS": logic_instances(cells, pins, [CLOCK_GATE], "VDDG") + "\n"
-                 + logic_instances(cells, pins, flops, "VDDF"),
-        "GATE_ON": seconds(5.2 * cycle), "GATE_ON_EDGE": seconds(5.2 * cycle + 1e-9),
-        "SLEEP_FROM": seconds(2 * cycle), "SLEEP_TO": seconds(5 * cycle),
-        "AWAKE_FROM": seconds(7 * cycle), "STOP": seconds(10 * cycle)})
-    clock = read_figures(clock, ["gate_sleep_a", "gate_awake_a", "flops_awake_a"])
-    leak = runner.simulate("logic_leak", {
-        **common, "STDCELL": STDCELL,
-        "CELLS": logic_instances(cells, pins, flops, "VDDF") + "\n"
-                 + logic_instances(cells, pins, others, "VDDC")})
-    leak = read_figures(leak, ["flops_leak_a", "other_leak_a"])
-    positive({**clock, **leak}, list(clock) + list(leak))
-    sleep = clock["gate_sleep_a"] + leak["flops_leak_a"] + leak["other_leak_a"]
-    awake = clock["gate_awake_a"] + clock["flops_awake_a"] + leak["other_leak_a"]
-    return sleep, awake, sum(cells.values())
+    log = runner.simulate("logic", {
+        **common, "STDCELL": STDCELL, "GATES": gates,
+        "SLEEP_FROM": seconds(2.5 * cycle), "SLEEP_TO": seconds(2.5 * cycle + 2 * cycle),
+        "START_ON": seconds(4.5 * cycle + 11e-9), "START_ON_EDGE": seconds(4.5 * cycle + 12e-9),
+        "START_OFF": seconds(5.5 * cycle + 11e-9), "START_OFF_EDGE": seconds(5.5 * cycle + 12e-9),
+        "AWAKE_FROM": seconds(10.5 * cycle), "STOP": seconds(16.5 * cycle)})
+    figures = read_figures(log, ["logic_sleep_a", "logic_awake_a", "pd_awake_v"])
+    positive(figures, ["logic_sleep_a", "logic_awake_a"])
+    vdd = float(environment("SIGNOFF_VDD"))
+    if figures["pd_awake_v"] > 0.1 * vdd:
+        raise BenchError("PD did not fall after the wake in the logic run")
+    return figures["logic_sleep_a"], figures["logic_awake_a"], sum(cells.values())
 
 
 def run_gain(runner, common):

@@ -1,6 +1,6 @@
 // ============================================================================
 // tb_reset.sv
-// Unknown outputs of the sequencer after reset
+// Unknown outputs of pgate and the sequencer after reset
 // ============================================================================
 
 `timescale 1ns/1ps
@@ -24,7 +24,7 @@ module tb_reset;
     logic CLK, RST_N, START, KEEP;
     logic PD, AZ1, AZC, ZERO, SIG, TRK, VALID;
 
-    giraz_seq dut (.*);
+    giraz_logic dut (.*);
 
     int      seed       = BASE_SEED + 17 * trial;
     int      mode       = trial % 4;
@@ -73,17 +73,17 @@ module tb_reset;
 
     // ---- stimulus
     realtime last_edge = 0.0;
-    always @(posedge CLK) last_edge = $realtime;
+    always @(CLK) last_edge = $realtime;
 
     function automatic bit clear_of_edge();
       realtime since;
       since = $realtime - last_edge;
-      return !clock_on || since > 1ns && since < 2 * HALF - 1ns;
+      return !clock_on || since > 1ns && since < HALF - 1ns;
     endfunction
 
-    // A release within 1 ns of a rising clock edge is avoided, because a zero
-    // delay flop model turns that race into an unknown that real silicon
-    // resolves.
+    // A release within 1 ns of a clock edge is avoided, because pgate samples
+    // START at the falling edge and a zero-delay model settles that race by
+    // the order of events.
     task automatic release_reset;
       do #(pick(1000, 9000) * 1ps); while (!clear_of_edge());
       RST_N = 1'b1;
@@ -92,7 +92,7 @@ module tb_reset;
     task automatic drive_cycles(int count);
       repeat (count) begin
         @(posedge CLK);
-        #(pick(1000, 90000) * 1ps);
+        #(pick(200, 45000) * 1ps);
         START = pick(0, 9) == 0;
         if (pick(0, 19) == 0) KEEP = ~KEEP;
       end

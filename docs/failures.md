@@ -369,3 +369,11 @@ Symptom: in a clean clone under a temporary folder with capital letters, the mod
 Cause: the bench wrote the absolute path of build/rtl/giraz_seq.vvp into the d_cosim .model line, and ngspice lowercases the strings of a .model line.
 
 Fix: the bench copies the sequencer build into its run folder and names it relatively, as the plain decks' runs do. A copy of the project under a folder with capitals then gave the same figures at tt (model 15.673, transistors 15.668 V/V).
+
+## 46 Operating point of the sleep state still falls back to a transient
+
+Symptom: the offset deck, which holds PD high from t = 0 so that every block starts asleep, still reported failed dynamic and true gmin stepping and failed source stepping before ngspice's transient operating point (tt, -40 °C, sample 1 of the offset run).
+
+Cause: asleep, nodes such as stage 1's common source and each tail's drain above its footer connect only to MOS devices that are off, and the kit's PSP models are compiled OSDI devices, to which ngspice's gmin stepping adds no conductance. The Newton matrix is then nearly singular at -40 °C. Removing blocks from the same deck located it: without the core the operating point converged by gmin stepping, and with stage 1 alone, or stages 2 and 3 with the clamp alone, it failed again. `.option gmin=1e-10`, larger iteration and stepping counts, and rshunt at 10 and 100 TΩ did not help. rshunt at 1 TΩ made it converge, but it loads every node, sleep current included, with 1 pA per volt that no device draws.
+
+Fix: none taken in the circuit. pgate now holds the macro asleep from t = 0 in every sequencer bench, so the transient operating point starts from the sleep state, and every whole-macro bench keeps ngspice's transient fallback, which ends before the first wake at 300 ns. rshunt was not added, to keep the leakage figures free of it.
