@@ -8,10 +8,10 @@
 * Asleep at -40 C the collapsed domain's nodes connect only through devices
 * that are off, and the kit's OSDI devices take no gmin, so the operating point
 * fails. The run starts from zero instead (uic), as at power-on, with RST_N low.
-* With gear, and with 1 TOhm shunts on every node, the step collapsed at clock
-* edges in pgate's START sampler; trapezoidal integration with a looser reltol
-* and trtol ran past those edges at slow_cold and fast_hot.
-.option reltol=1e-3 trtol=1 method=trap
+* Trapezoidal integration with a loose reltol stalled at a falling clock edge
+* in pgate's START sampler; second-order gear at the signoff reltol runs
+* through (docs/failures.md, entry 47).
+.option maxord=2
 
 * ---- requests ------------------------------------------------------------------------------
 * Rising CLK edges lie at 50 + 100k ns, and every request is launched {launch} ns

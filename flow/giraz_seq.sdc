@@ -8,10 +8,11 @@ current_design giraz_seq
 # ---- clock pass -------------------------------------------------------------------
 # Least and greatest delay of pgate's clock pass, from the CLK pin to CLK_SEQ.
 # START and KEEP pass gates of the same structure and size in pgate, so the
-# same two figures bound their delay too. Both are estimates until pgate's
-# bench measures the pass.
-set pass_delay_min 0.10
-set pass_delay_max 0.60
+# same two figures bound their delay too. pgate's own bench (benches/pgate.sp,
+# 100 fF on CLK_SEQ) measured 0.27 ns at fast_hot and 0.67 ns at slow_cold;
+# the figures below round those outwards.
+set pass_delay_min 0.25
+set pass_delay_max 0.70
 
 # ---- clock ------------------------------------------------------------------------
 set clk_period 100.0

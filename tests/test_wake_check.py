@@ -127,6 +127,19 @@ def test_droop_after_domain_edges(tmp_path):
     assert figures["droop_pct"] == pytest.approx(5.0, abs=0.05)
 
 
+def test_reset_collapse_is_no_droop(tmp_path):
+    # RST_N falls 0.5 ns after the domain edge at 1950 ns, and the header
+    # empties VDD_SEQ; the edge is left out, the 5% dips elsewhere are not.
+    dip = [(0.0, 0.0), (300, 0.0), (330, VDD)]
+    for k in range(5, 19):
+        edge = 50 + 100 * k
+        dip += [(edge, VDD), (edge + 2, VDD - 0.06), (edge + 20, VDD)]
+    dip += [(1950.5, VDD), (1980, 0.0), (STOP, 0.0)]
+    waves = one_wake(VDD_SEQ=dip, RST_N=steps(0.0, [(150.2, VDD), (1950.5, 0.0)]))
+    figures, _ = wake_check.analyse(write(tmp_path / "wake.txt", waves), VDD)
+    assert figures["droop_pct"] == pytest.approx(5.0, abs=0.05)
+
+
 def test_no_wake_fails(tmp_path):
     waves = one_wake(START=steps(0.0, []))
     with pytest.raises(wake_check.WakeError):

@@ -257,10 +257,14 @@ def powerup_figures(waves, wakes, vdd):
 
 
 def droop(waves, vdd):
-    """Largest fall of VDD_SEQ after a domain clock edge, in % of VDD."""
+    """Largest fall of VDD_SEQ after a domain clock edge, in % of VDD. An edge
+    after which RST_N falls within the span is left out: RST_N sets ASLEEP at
+    once, and the header then switches the domain off, which is no droop."""
     worst = 0.0
     for edge in waves.crossings("CLK_SEQ", vdd / 2, True):
         if waves.at("RST_SEQ_N", edge) < vdd / 2:
+            continue
+        if waves.minimum("RST_N", edge - 1e-9, edge + DROOP_SPAN) < vdd / 2:
             continue
         before = waves.at("VDD_SEQ", edge - 1e-9)
         worst = max(worst, before - waves.minimum("VDD_SEQ", edge, edge + DROOP_SPAN))

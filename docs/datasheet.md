@@ -11,7 +11,7 @@ giraz is a duty-cycled differential sense amplifier for the low-side shunt of a 
 - Held output valid 1.8 µs after START, from power-down
 - 230 µW while converting, 0.65 µW average at 1 kS/s (model, tt)
 - One supply of 1.08 to 1.32 V, -40 to 105 °C
-- Synchronous sequencer on a free-running 10 MHz clock, with one clock gate as its only clocked cell while asleep
+- Synchronous sequencer on a free-running 10 MHz clock, power-gated while asleep: its kit cells sit on an internal supply behind a PMOS header, and an always-on transistor-level block (pgate) keeps the sleep state, passes the clock and isolates the outputs
 - Analog core of 8,320 µm², drawn and extracted
 
 ## 2 Description
@@ -38,8 +38,8 @@ The macro has the pins below.
 | VCLAMP | analog in | 0.95 V | clamp level from the system |
 | OUTP, OUTN | analog out | 0.32 to 0.66 V each | held output, ±240 mV differential at full scale |
 | CLK | digital in | 10 MHz | sequencer clock, free-running |
-| RST_N | digital in | active low | asynchronous reset, released through a synchroniser |
-| START | digital in | synchronous to CLK | requests one conversion, ignored while one runs |
+| RST_N | digital in | active low | asynchronous reset: the macro goes asleep at once and stays asleep after release until a START |
+| START | digital in | synchronous to CLK | requests one conversion, sampled at the falling CLK edge; ignored while one runs |
 | KEEP | digital in | synchronous to CLK | keeps the macro awake after a conversion |
 | TRK | digital out | | high while the output tracks, the ADC's acquire signal |
 | VALID | digital out | | held output valid, until the end of the read window |
@@ -94,12 +94,16 @@ The electrical characteristics are given below. VCLAMP is 0.95 V, the source is 
 | input-referred noise of one sample | tt, slow_hot and fast_hot at 105 °C; estimate from .noise plus kT/C | 55.0 | 56.6 | 58.0 | µV rms | extracted, S |
 | input-referred noise of one sample | five corners at their own temperature; estimate | 41.2 | 49.4 | 59.1 | µV rms | model, S |
 | active power, clamp release to hold | every block awake | 135.3 | 229.8 | 410.1 | µW | extracted, S |
-| sleep current, whole macro | fast_hot, asleep with CLK running | | | 1.678 | µA | extracted, sequencer as kit cells, S |
-| sleep current, analog blocks | fast_hot | | | 0.141 | µA | extracted, S |
-| sleep current, sequencer | fast_hot, of which 1.219 µA leakage | | | 1.537 | µA | kit cells at transistor level, S |
-| sleep current, whole macro | tt | | 0.154 | | µA | extracted, sequencer as kit cells, P |
+| sleep current, whole macro | fast_hot, asleep with CLK running | | | 0.224 | µA | extracted, pgate and sequencer at transistor level, A |
+| sleep current, analog blocks | fast_hot | | | 0.141 | µA | extracted, A |
+| sleep current, pgate with header and clamp | fast_hot, CLK running | | | 0.083 | µA | schematic, A |
+| sleep current, sequencer domain behind the header | fast_hot | | | 0.0002 | µA | kit cells at transistor level, A |
+| wake edge to VALID | START sampled asleep, every corner | 1,850.9 | 1,851.1 | 1,851.5 | ns | A, B |
+| wake edge to PD falling | every corner | 0.25 | 0.37 | 0.63 | ns | A, B |
+| sequencer domain power-up, wake edge to domain running | fast_hot; slow_cold not simulated (stall, section 11) | | 100.4 | | ns | B |
+| VDD_SEQ droop at a domain clock edge | fast_hot | | 3.45 | | % of VDD | B |
 | average power at 1 kS/s | | 0.385 | 0.651 | 2.60 | µW | model, S |
-| wake-up error | held output 2 µs after PD release against a later conversion | 0.0002 | 0.0007 | 0.0058 | % | extracted, S |
+| wake-up error | first held output, read after VALID, against a later conversion | 0.0004 | 0.0006 | 0.0042 | % | extracted, A, B |
 | bias start-up, within 1% of final | bias alone, after PD release or a 10 µs supply ramp | 181 | 186 | 263 | ns | schematic, S |
 | stage 1 phase margin in its auto-zero loop | bias and stages 1 and 2 | 98.5 | 99.1 | 99.9 | ° | schematic, S |
 | chain settling, last 100 ns before hold | core alone, driven by the sequence | 0.0004 | 0.0012 | 0.014 | % | extracted core, S (core) |
@@ -107,7 +111,7 @@ The electrical characteristics are given below. VCLAMP is 0.95 V, the source is 
 | held output droop over the read window | 1 µs after PD | | 0.1 | 0.3 | µV | extracted, S |
 | model gain error against the transistors | two conversions at ±10 mV | 0.035 | 0.035 | 0.126 | % | model and extracted, S |
 
-The sleep current at fast_hot misses the specification's limit of 1 µA. The analog blocks draw 0.141 µA of it, and the sequencer's kit cells leak 1.219 µA at ff, 1.32 V and 105 °C, which is more than the whole limit. Three changes to the sequencer reached 1.056 µA at best and were not adopted (docs/failures.md, entries 42 to 44), and a power-gated sequencer is estimated at 0.59 µA. The offset at 105 °C misses the 250 µV stretch goal, which gates nothing. Every other figure meets its limit. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.67, 16.69, 14.79, 17.28 and 14.87 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.67, 16.68, 14.78, 17.27 and 14.85 V/V from the transistors.
+The sleep current at fast_hot is 0.224 µA against the specification's 1 µA: the sequencer's kit cells, which leaked 1.219 µA on VDD, sit behind pgate's header, and the domain then draws 0.2 nA. The transistor-level wake with its race cases was simulated at fast_hot only, because at slow_cold ngspice stalls at a falling clock edge in pgate's START sampler (docs/failures.md, entry 47); those rows stay pending. The offset at 105 °C misses the 250 µV stretch goal, which gates nothing. Every other figure meets its limit. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.67, 16.69, 14.79, 17.28 and 14.87 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.67, 16.68, 14.78, 17.27 and 14.85 V/V from the transistors.
 
 ## 7 Typical performance
 
@@ -151,7 +155,7 @@ Average supply power against sample rate, tt, model, run S (docs/plot_model.py).
 
 ## 8 Timing and ADC interface
 
-A conversion is counted in CLK cycles from the rising edge that samples START with the macro asleep or idle. That edge releases PD. START must be driven from the CLK domain and is sampled at every rising edge, and the first START after RST_N rises must be sampled at the third rising edge or later. The events of one conversion are given below, with their times at 10 MHz.
+A conversion is counted in CLK cycles from the edge that samples START. From asleep that is the falling CLK edge after the rising edge that launched START (the wake edge): pgate releases PD within 1 ns of it and gives the cycle-0 values while the sequencer's domain powers up, and the sequencer takes over one cycle later at the step that the power-up took. With the macro awake and idle, the sequencer samples START at the rising edge. START must be driven from the CLK domain. RST_N rising leaves the macro asleep until a START. The events of one conversion are given below, with their times at 10 MHz.
 
 | cycle | time after the START edge | event |
 |---|---|---|
@@ -168,16 +172,16 @@ The ADC's 2 pF per side must stay connected to OUTP and OUTN from TRK rising unt
 
 ## 9 Sequencer
 
-The sequencer is rtl/giraz_seq.sv, a counter with registered phase outputs behind one clock gate (sg13g2_slgcp_1). Asleep, the clock gate is the only cell on the free-running clock, because START drives its enable directly. Yosys maps it to 80 kit cells (15 flip-flops) at the typical library, and the gate netlist that the sleep bench simulates adds two tie cells. Its verification is given below.
+The sequencer is rtl/giraz_seq.sv, a counter with registered phase outputs and a registered SLEEP request, on the internal supply VDD_SEQ. It has no clock gate: pgate passes CLK only while the macro is awake, holds the domain in reset while asleep, and releases it one falling edge after the wake; the sequencer then leaves reset at the step that the power-up took. Yosys maps it to 83 kit cells at the typical library, plus one tie cell. The Icarus benches model the power switch by forcing every flop unknown while asleep. Its verification is given below.
 
 | check | result | run |
 |---|---|---|
-| reference-model bench, constrained-random and directed stimulus, RTL and gate netlist | 0 failures in 705,389 checks each | S (seq) |
+| reference-model bench, constrained-random and directed stimulus, RTL and gate netlist | 0 failures in 783,398 checks each | A (seq) |
 | reset test, outputs unknown after RST_N falls, RTL and gate netlist | 0 in about 1.06 million sampled outputs each | S (seq) |
 | directed cases of the design review | 0 failed checks | S (seqcases) |
 | stock OpenROAD flow, routing, antenna, slew, capacitance and fanout violations | 0 | S (flow) |
-| worst setup slack, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries, 5% derate | 9.144 ns (slow), 9.641 ns (fast) | S (flow) |
-| worst hold slack, same corners and derate | 0.335 ns (slow), 0.109 ns (fast) | S (flow) |
+| worst setup slack, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries, 5% derate, pgate's clock pass as source latency (0.25 to 0.70 ns) | 8.601 ns (slow), 9.009 ns (fast) | C |
+| worst hold slack, same corners and derate | 0.366 ns (slow), 0.107 ns (fast) | C |
 
 The routed block holds 101 cells without fill in a 103.9 × 103.9 µm die (1,557 µm² of cells, 35% of the core). Its setup figure is set by the 10 ns bound on RST_N to the synchroniser, and the register paths keep about 49 ns.
 
@@ -195,13 +199,16 @@ The drawn core (layout/plot_core.py).
 
 ## 11 Verification
 
-Each figure of this datasheet names one of the runs below. Run S is on the commit that carries this datasheet. Runs T, O and P were made while this release was prepared, on circuits, layout, sequencer and benches identical to this commit's.
+Each figure of this datasheet names one of the runs below. Run S is `make test` of the release before the power-gated sequencer (commit 876af03); its figures stand where neither the analog circuits nor their benches have changed since, and run A reproduced those it covers. Runs A, B and C were made on 2026-12-22 for the power-gated sequencer. Runs T, O and P were made for the earlier release.
 
 | run | command | what it simulates |
 |---|---|---|
 | S | `make test` (`signoff run` on signoff/giraz.toml and signoff/core.toml) | every row at its corners, the mismatch samples, the model bench, the sequencer benches and flow, and the four planted faults |
 | T | `make sweep-transfer` | the transfer bench at tt, ss and ff, -40, 25 and 105 °C, 1.08 and 1.32 V |
 | O | `make sweep-offset` | the offset bench at 100 mismatch samples at -40 and 105 °C |
-| P | `signoff sim signoff/giraz.toml sleep --corner tt` | the sleep bench at tt |
+| P | `signoff sim signoff/giraz.toml sleep --corner tt` | the sleep bench at tt, before the power-gated sequencer |
+| A | `signoff run signoff/giraz.toml --only spec` on commit 5ba6dec, whose circuits are this commit's | every spec row; slow_cold of function, transfer and wakeup stalled there, and the model bench found no scipy on PATH |
+| B | ngspice on the decks that run A wrote, with this commit's bench options | function, transfer and wakeup at slow_cold; the wake deck at fast_hot, both launches |
+| C | `sh flow/run.sh` of this commit | the sequencer through the stock flow |
 
 In run S, `signoff run` ends SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, because the sleep current at fast_hot stands in signoff/pending. Four planted faults are caught in the same run: the bias start-up kick left out (startup fails), stage 2's loads drawn at the degeneration's length (function_tt fails, and the model bench gives 8.01 V/V against 8.01 V/V from the transistors, against 15.67 V/V without the fault), the clamp capacitors wired without the stage 3 crossing (the core's LVS fails), and AZC released before AZ1 (the sequencer's reference-model bench fails). Not simulated: the bias, drivers, input switches and follower as drawn layout, the sequencer's routed parasitics in the sleep bench, and linearity in the model.

@@ -377,3 +377,13 @@ Symptom: the offset deck, which holds PD high from t = 0 so that every block sta
 Cause: asleep, nodes such as stage 1's common source and each tail's drain above its footer connect only to MOS devices that are off, and the kit's PSP models are compiled OSDI devices, to which ngspice's gmin stepping adds no conductance. The Newton matrix is then nearly singular at -40 °C. Removing blocks from the same deck located it: without the core the operating point converged by gmin stepping, and with stage 1 alone, or stages 2 and 3 with the clamp alone, it failed again. `.option gmin=1e-10`, larger iteration and stepping counts, and rshunt at 10 and 100 TΩ did not help. rshunt at 1 TΩ made it converge, but it loads every node, sleep current included, with 1 pA per volt that no device draws.
 
 Fix: none taken in the circuit. pgate now holds the macro asleep from t = 0 in every sequencer bench, so the transient operating point starts from the sleep state, and every whole-macro bench keeps ngspice's transient fallback, which ends before the first wake at 300 ns. rshunt was not added, to keep the leakage figures free of it.
+
+## 47 Whole-macro benches with pgate stalled at slow_cold, and the wake bench at a clock edge
+
+Symptom: in a whole `signoff run` of commit 5ba6dec (spec group, 47 min), every whole-macro deck that runs pgate at transistor level failed at slow_cold: the function deck's operating point failed, its transient fallback too ("Transient op failed, timestep too small"), and the transfer and wakeup decks had not finished after 30 minutes. The wake bench stopped on "timestep too small" at a falling CLK edge in all four runs (1.50 µs at fast_hot, 1.95 µs at slow_cold, nodes xpg.start_set_b and xpg.start_held).
+
+Cause: pgate's sampling stages hold CLK in series with a START or SLEEP device that is off, so each falling edge leaves stack nodes joined only through devices that are off, and the kit's OSDI devices take no gmin (entry 46). At -40 °C those nodes carry femtoamperes and the Newton matrix is nearly singular. In the wake bench, the deck's own option line had replaced signoff's gear with trapezoidal integration at reltol 1e-3, which rang at the same edges.
+
+Fix: benches/seq_cosim.inc, which every d_cosim deck with pgate includes, sets rshunt to 1 TΩ (about 1 pA a node): the function deck at slow_cold then reached its operating point by gmin stepping and ran in 6 min 7 s (span 489.1 mV, gain 16.30 V/V). The wake deck keeps signoff's gear at reltol 1e-4 with maxord 2 and no shunt: 1.7 µs at fast_hot, which had stopped at 1.40 µs with trapezoidal integration (and with rshunt added to it), ran through in 4 min 9 s. The sleep deck takes no shunt, so the sleep figures carry none. The full wake deck then ran at fast_hot in 32 min a launch, with 0 errors.
+
+Still open: at slow_cold the wake deck stalls 0.35 ns into the first falling CLK edge after the wake (400.35 ns with START launched 0.2 ns after its edge, 650.35 ns with 5 ns), at xpg.start_held or xpg.start_set_b, the moment the CLK device at the foot of the START sampler turns off. Tried in 1.2 us runs: gear at reltol 1e-4, trapezoidal integration, rshunt 1 TOhm, abstol 1e-10 with vntol 1e-5, itl4 100: each stalled at the same instant. A step limit of 0.05 ns or 0.2 ns ran past it (to 0.6 us and beyond), at a cost that makes the 10.8 us deck about an hour a corner. The model bench's logic deck (pgate and the gate netlist, 1.65 us) stalls the same way at slow_cold, at 950 ns. The wake rows and model_gain stay pending; a likely next step is a pgate sampler whose stack nodes never float (a keeper to VSS on the stack node, or CLK at the top of the stack), which the next drawn pgate has to carry anyway.
