@@ -65,7 +65,7 @@ The figures below come from the runs named in the last column, all on 2026-12-22
 | bias_supply (project row), NB change from 1.08 to 1.32 V | within ±2% | 0.18 to 0.32% | all five | A | met |
 | stage3_steering (project row), stage 3 ΔI/I at full scale | at most 0.45 | 0.17 to 0.39 | all five | A | met |
 | gain_spread (project row), offset samples' gain, mean ± 3σ | 13 to 19 V/V | 13.99 to 17.93 V/V | tt at -40 and 105 °C | A | met |
-| model_gain, model against transistor gain | at most 3% | 0.034% at tt | tt by `signoff sim`; run A had no scipy on PATH | | met at tt |
+| model_gain, model against transistor gain | at most 3% | 0.035% (tt), 0.125% (fast_hot) | tt and fast_hot; the logic deck stalls at slow_cold, slow_hot and fast_cold | CI of 4135d3d | pending |
 | model_power (stretch), average at 1 kS/s | at most 1 µW | 0.485 µW | tt by `signoff sim` | | met (model) |
 | seq_bench, reference-model bench on RTL and gates | 0 failures | 0 in 783,398 checks each | Icarus | A | met |
 | seq_reset, unknown outputs after reset | 0 | 0 | Icarus | A | met |
@@ -73,7 +73,7 @@ The figures below come from the runs named in the last column, all on 2026-12-22
 | flow_setup_slack, 5% derate | at least 0 ns | 8.601 ns | slow and fast | C | met |
 | flow_hold_slack, 5% derate, clock pass included | at least 0 ns | 0.107 ns | slow and fast | C | met |
 
-The wake rows stay in signoff/pending: at slow_cold the transistor-level wake stalls on "timestep too small" 0.35 ns into the first falling CLK edge after the wake, in pgate's START sampler (docs/failures.md, entry 47). A step limit of 0.2 ns ran past that edge in a shortened run, but the whole deck would then take about an hour a corner.
+The model bench's logic deck (pgate with the gate netlist) stalls the same way at slow_cold, slow_hot and fast_cold, so model_gain stays in signoff/pending too. The wake rows stay in signoff/pending: at slow_cold the transistor-level wake stalls on "timestep too small" 0.35 ns into the first falling CLK edge after the wake, in pgate's START sampler (docs/failures.md, entry 47). A step limit of 0.2 ns ran past that edge in a shortened run, but the whole deck would then take about an hour a corner.
 
 The four planted faults are caught in the same run. The start-up kick left out of the bias fails startup. Stage 2's loads drawn at the degeneration's length fail function_tt (239 mV), and move the model's gain with the transistors' to 8.01 V/V (`signoff sim` of the model bench at tt on a patched copy). The clamp capacitors wired without the stage 3 crossing fail the core's LVS, and AZC released before AZ1 fails seq_bench.
 
@@ -115,7 +115,7 @@ make sim     # the function bench at tt: held outputs, span, gain and active pow
 make test    # what CI runs: unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `make sim` and `make test` build what they need on a fresh clone: the sequencer (`make rtl`), the core's layout (`make gds`) and a Python environment in build/venv with numpy, scipy, matplotlib and pytest from PyPI, which the Makefile puts first on PATH, because the model bench runs `python3` and needs numpy and scipy. If a pip install fails half-way, delete build/venv before the next try. `bash .ci/run` installs make, Icarus and python3-venv from Debian when they are missing and runs `make test`. The flow needs the OpenROAD flow in $FLOW_HOME, and the plot tests need $PYTHON_EXE, a Python with the klayout module.
+`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `make sim` and `make test` build what they need on a fresh clone: the sequencer (`make rtl`), the core's layout (`make gds`) and a Python environment in build/venv with numpy, scipy, matplotlib and pytest from PyPI, which the Makefile puts first on PATH, because the model bench runs `python3` and needs numpy and scipy. If a pip install fails half-way, delete build/venv before the next try. On a fresh clone of commit 4135d3d with an empty HOME, `make sim` built the environment, the sequencer and the core's layout and ran the function bench at tt in 7 min 36 s (held span 466.4 mV, active power 230.3 µW), beside a CI run on the same machine. `bash .ci/run` installs make, Icarus and python3-venv from Debian when they are missing and runs `make test`. The flow needs the OpenROAD flow in $FLOW_HOME, and the plot tests need $PYTHON_EXE, a Python with the klayout module.
 
 ## 5 Simulation time
 

@@ -386,4 +386,4 @@ Cause: pgate's sampling stages hold CLK in series with a START or SLEEP device t
 
 Fix: benches/seq_cosim.inc, which every d_cosim deck with pgate includes, sets rshunt to 1 TΩ (about 1 pA a node): the function deck at slow_cold then reached its operating point by gmin stepping and ran in 6 min 7 s (span 489.1 mV, gain 16.30 V/V). The wake deck keeps signoff's gear at reltol 1e-4 with maxord 2 and no shunt: 1.7 µs at fast_hot, which had stopped at 1.40 µs with trapezoidal integration (and with rshunt added to it), ran through in 4 min 9 s. The sleep deck takes no shunt, so the sleep figures carry none. The full wake deck then ran at fast_hot in 32 min a launch, with 0 errors.
 
-Still open: at slow_cold the wake deck stalls 0.35 ns into the first falling CLK edge after the wake (400.35 ns with START launched 0.2 ns after its edge, 650.35 ns with 5 ns), at xpg.start_held or xpg.start_set_b, the moment the CLK device at the foot of the START sampler turns off. Tried in 1.2 us runs: gear at reltol 1e-4, trapezoidal integration, rshunt 1 TOhm, abstol 1e-10 with vntol 1e-5, itl4 100: each stalled at the same instant. A step limit of 0.05 ns or 0.2 ns ran past it (to 0.6 us and beyond), at a cost that makes the 10.8 us deck about an hour a corner. The model bench's logic deck (pgate and the gate netlist, 1.65 us) stalls the same way at slow_cold, at 950 ns. The wake rows and model_gain stay pending; a likely next step is a pgate sampler whose stack nodes never float (a keeper to VSS on the stack node, or CLK at the top of the stack), which the next drawn pgate has to carry anyway.
+Still open: at slow_cold the wake deck stalls 0.35 ns into the first falling CLK edge after the wake (400.35 ns with START launched 0.2 ns after its edge, 650.35 ns with 5 ns), at xpg.start_held or xpg.start_set_b, the moment the CLK device at the foot of the START sampler turns off. Tried in 1.2 us runs: gear at reltol 1e-4, trapezoidal integration, rshunt 1 TOhm, abstol 1e-10 with vntol 1e-5, itl4 100: each stalled at the same instant. A step limit of 0.05 ns or 0.2 ns ran past it (to 0.6 us and beyond), at a cost that makes the 10.8 us deck about an hour a corner. The model bench's logic deck (pgate and the gate netlist, 1.65 us) stalls the same way at slow_cold (950 ns), fast_cold and slow_hot, and runs through at tt and fast_hot (clean-clone CI run of commit 4135d3d). The wake rows and model_gain stay pending; a likely next step is a pgate sampler whose stack nodes never float (a keeper to VSS on the stack node, or CLK at the top of the stack), which the next drawn pgate has to carry anyway.
