@@ -134,7 +134,7 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 | seq (RTL and gate netlist) | 1 | 16 s |
 | flow (stock OpenROAD flow) | 1 | 145 s (run C) |
 
-Run A, the spec group alone, took 47 min 41 s of wall time, of which three slow_cold runs waited out 30-minute time-outs that this commit's shunt removes. Each CI run prints its own wall time at its end; the latest is in the closing note of the session that made it.
+Run A, the spec group alone, took 47 min 41 s of wall time, of which three slow_cold runs waited out 30-minute time-outs that this commit's shunt removes. The clean-clone CI run of commit 4135d3d, with an empty HOME, took 62 min 36 s and ended SIGNOFF PASS for the core and SIGNOFF FAIL for the macro, because three transfer runs met the 15-minute time-out that commit had set; this commit allows 60 minutes. Every other figure of that run matched runs A to C: function 441.3 mV at worst, power 230.3 µW, wakeup 0.0044% at worst, start_to_hold 1,851.5 ns at worst, sleep 0.224 µA, flow hold slack 0.107 ns, wake 0 errors at fast_hot, and the four planted faults caught (331 s). Each CI run prints its own wall time at its end.
 
 ## 6 Files
 
