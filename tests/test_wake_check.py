@@ -117,12 +117,18 @@ def test_output_awake_while_asleep_is_counted(tmp_path):
     assert figures["errors"] == 6
 
 
-def test_droop_after_domain_edges(tmp_path):
+def dips_after_edges(last_k):
+    """VDD_SEQ rising at the wake, then a 60 mV (5%) dip after each domain
+    edge at 50 + 100k ns from k = 5 to last_k - 1."""
     dip = [(0.0, 0.0), (300, 0.0), (330, VDD)]
-    for k in range(5, 33):
+    for k in range(5, last_k):
         edge = 50 + 100 * k
         dip += [(edge, VDD), (edge + 2, VDD - 0.06), (edge + 20, VDD)]
-    dip += [(3300, VDD), (3800, 0.2), (STOP, 0.2)]
+    return dip
+
+
+def test_droop_after_domain_edges(tmp_path):
+    dip = dips_after_edges(33) + [(3300, VDD), (3800, 0.2), (STOP, 0.2)]
     figures, _ = wake_check.analyse(write(tmp_path / "wake.txt", one_wake(VDD_SEQ=dip)), VDD)
     assert figures["droop_pct"] == pytest.approx(5.0, abs=0.05)
 
@@ -130,11 +136,7 @@ def test_droop_after_domain_edges(tmp_path):
 def test_reset_collapse_is_no_droop(tmp_path):
     # RST_N falls 0.5 ns after the domain edge at 1950 ns, and the header
     # empties VDD_SEQ; the edge is left out, the 5% dips elsewhere are not.
-    dip = [(0.0, 0.0), (300, 0.0), (330, VDD)]
-    for k in range(5, 19):
-        edge = 50 + 100 * k
-        dip += [(edge, VDD), (edge + 2, VDD - 0.06), (edge + 20, VDD)]
-    dip += [(1950.5, VDD), (1980, 0.0), (STOP, 0.0)]
+    dip = dips_after_edges(19) + [(1950.5, VDD), (1980, 0.0), (STOP, 0.0)]
     waves = one_wake(VDD_SEQ=dip, RST_N=steps(0.0, [(150.2, VDD), (1950.5, 0.0)]))
     figures, _ = wake_check.analyse(write(tmp_path / "wake.txt", waves), VDD)
     assert figures["droop_pct"] == pytest.approx(5.0, abs=0.05)
