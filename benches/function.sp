@@ -15,7 +15,7 @@
 
 * ---- clock, reset and requests -----------------------------------------------------------
 * START is held for one cycle after a rising CLK edge, as a synchronous input
-VCLK  CLK   0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+.include benches/clock.inc
 VRST  RST_N 0 pwl(0 0 120n 0 121n {vdd})
 VSTA  START 0 pwl(0 0 260n 0 261n {vdd} 360n {vdd} 361n 0
 +                 3660n 0 3661n {vdd} 3760n {vdd} 3761n 0)
@@ -26,15 +26,20 @@ XSEQ  VDD 0 CLK RST_N START KEEP PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN VALID
 VSP   SRCP  0 pwl(0 15m 3000n 15m 3100n -15m)
 VSN   SRCN  0 0
 
+* The run starts from zero (uic), as at power-on with RST_N low. The operating
+* point of the sleep state failed for some mismatch samples at slow_cold,
+* while the power-on transient reaches the same sleep state by itself
+* (docs/failures.md, entry 49).
+
 .control
 set num_threads=1
 save OUTP OUTN VALID AZC_IN TRK_IN VDD i(VDD) xdut.xs.samplep xdut.xs.gatep
-tran 2n 6.4u
+tran 2n 6.4u uic
 
 * ---- held outputs --------------------------------------------------------------------
 let vout = v(OUTP) - v(OUTN)
-meas tran t_valid1 when v(VALID)=0.5 rise=1
-meas tran t_valid2 when v(VALID)=0.5 rise=2
+meas tran t_valid1 when v(VALID)=0.5 rise=1 td=200n
+meas tran t_valid2 when v(VALID)=0.5 rise=2 td=200n
 let t_read1 = t_valid1 + 500n
 let t_read2 = t_valid2 + 500n
 meas tran held_pos find vout at=$&t_read1
@@ -49,7 +54,7 @@ echo "span_mv = $&span"
 echo "gain = $&gain"
 
 * ---- droop over the read window, which ends 1 us after power-down ------------------------------
-meas tran t_window_end when v(VALID)=0.5 fall=1
+meas tran t_window_end when v(VALID)=0.5 fall=1 td=200n
 let t_first = t_valid1 + 50n
 let t_last = t_window_end - 2n
 meas tran held_first find vout at=$&t_first
@@ -58,8 +63,8 @@ let droop = (held_last - held_first)*1e6
 echo "window_droop_uv = $&droop"
 
 * ---- active power from clamp release to hold --------------------------------------------------
-meas tran t_clamp when v(AZC_IN)=0.5 fall=1
-meas tran t_hold  when v(TRK_IN)=0.5 fall=1
+meas tran t_clamp when v(AZC_IN)=0.5 fall=1 td=200n
+meas tran t_hold  when v(TRK_IN)=0.5 fall=1 td=200n
 let supply_power = -v(VDD)*i(VDD)
 meas tran power_avg avg supply_power from=$&t_clamp to=$&t_hold
 let active = power_avg*1e6

@@ -16,7 +16,7 @@
 * ---- clock, reset and requests -----------------------------------------------------------
 * The first START finds the macro asleep. KEEP then holds it awake, so the third
 * conversion runs on a settled bias and gives the steady value.
-VCLK  CLK   0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+.include benches/clock.inc
 VRST  RST_N 0 pwl(0 0 120n 0 121n {vdd})
 VSTA  START 0 pwl(0 0 260n 0 261n {vdd} 360n {vdd} 361n 0
 +                 2460n 0 2461n {vdd} 2560n {vdd} 2561n 0
@@ -28,10 +28,15 @@ XSEQ  VDD 0 CLK RST_N START KEEP PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN VALID
 VSP   SRCP  0 15m
 VSN   SRCN  0 0
 
+* The run starts from zero (uic), as at power-on with RST_N low. The operating
+* point of the sleep state failed for some mismatch samples at slow_cold,
+* while the power-on transient reaches the same sleep state by itself
+* (docs/failures.md, entry 49).
+
 .control
 set num_threads=1
 save OUTP OUTN VALID PD_IN CLK START VDD
-tran 2n 6.8u
+tran 2n 6.8u uic
 
 * ---- wake edge and hold -------------------------------------------------------------------
 * The wake edge is the falling CLK edge that samples the first START, and it is
@@ -47,9 +52,9 @@ let held_first    = 1e3
 let held_steady   = 1e3
 meas tran t_start  when v(START)=$&half rise=1
 meas tran t_wake   when v(CLK)=$&half fall=1 td=$&t_start
-meas tran t_pd_fall when v(PD_IN)=$&half fall=1
-meas tran t_valid  when v(VALID)=$&half rise=1
-meas tran t_valid3 when v(VALID)=$&half rise=3
+meas tran t_pd_fall when v(PD_IN)=$&half fall=1 td=200n
+meas tran t_valid  when v(VALID)=$&half rise=1 td=200n
+meas tran t_valid3 when v(VALID)=$&half rise=3 td=200n
 
 let fails = 0
 if t_start < 0 | t_wake < t_start

@@ -179,7 +179,7 @@ xrun_pulse    CLK          prime_hold_b run_pulse                              V
 xrun_b        run_pulse    run          run_b                                  VDD VSS     pgate_nor2   wn=0.15u  wp=0.15u   $ minimum
 xrun          run_b        asleep       run                                    VDD VSS     pgate_nor2   wn=0.15u  wp=0.15u   $ minimum
 xrun_n        run          run_n                                               VDD VSS     pgate_inv2   wn=0.15u  wp=0.15u   $ stacked for leakage
-xrun_late     run_n        run_late                                            VDD VSS     pgate_inv2   wn=0.15u  wp=0.30u   $ fans out to seven gates
+xrun_late     run_n        run_late                                            VDD VSS     pgate_inv2   wn=0.15u  wp=0.30u   $ fans out to nine gates
 
 * The isolating term rises before run_late falls and falls only after it
 * rises, so an output whose two values agree never glitches at the handover.
@@ -242,7 +242,11 @@ xkeep_drive   keep_b       KEEP_SEQ                                            V
 xstart_pad    START_SEQ    VSS                                                             cap_cmim     w=7u      l=7u       $ makes up the clock's load
 xkeep_pad     KEEP_SEQ     VSS                                                             cap_cmim     w=7u      l=7u       $ makes up the clock's load
 
-xreset_drive  run_n        RST_SEQ_N                                           VDD_SEQ VSS pgate_inv    wn=0.30u  wp=0.60u   $ 20 fF and the reset pins
+* The domain's reset follows run_late, so it asserts only once the isolation
+* holds. Its reset values are cycle 0 (AZ1 = AZC = ZERO = 1), which would
+* otherwise reach drv at every sleep entry and at RST_N.
+xreset_order  run_late     reset_late_b                                        VDD VSS     pgate_inv2   wn=0.15u  wp=0.15u   $ stacked for leakage
+xreset_drive  reset_late_b RST_SEQ_N                                           VDD_SEQ VSS pgate_inv    wn=0.30u  wp=0.60u   $ 20 fF and the reset pins
 
 * ----------------------------------------------------------------------------
 * Isolation

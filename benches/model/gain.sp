@@ -10,7 +10,10 @@ model gain: two conversions of the whole macro with its sequencer
 .include @COSIM@
 
 * ---- clock, reset and requests -------------------------------------------------------
-VCLK  CLK   0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* clock edges in five segments each, as benches/clock.inc
+VCLK  CLK   0 pwl(0 0 50n 0 50.2n {0.2*vdd} 50.4n {0.4*vdd} 50.6n {0.6*vdd}
++                 50.8n {0.8*vdd} 51n {vdd} 100n {vdd} 100.2n {0.8*vdd} 100.4n {0.6*vdd}
++                 100.6n {0.4*vdd} 100.8n {0.2*vdd} 101n 0 150n 0) r=50n
 VRST  RST_N 0 pwl(0 0 120n 0 121n {vdd})
 VSTA  START 0 pwl(0 0 260n 0 261n {vdd} 360n {vdd} 361n 0
 +                 2460n 0 2461n {vdd} 2560n {vdd} 2561n 0)
@@ -21,13 +24,18 @@ XSEQ  VDD 0 CLK RST_N START KEEP PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN VALID
 VSP   SRCP  0 pwl(0 -@AMPLITUDE@ 2460n -@AMPLITUDE@ 2461n @AMPLITUDE@)
 VSN   SRCN  0 0
 
+* The run starts from zero (uic), as at power-on with RST_N low. The operating
+* point of the sleep state failed for some mismatch samples at slow_cold,
+* while the power-on transient reaches the same sleep state by itself
+* (docs/failures.md, entry 49).
+
 .control
 set num_threads=1
 save OUTP OUTN VALID
-tran 2n 4.6u
+tran 2n 4.6u uic
 let vout = v(OUTP) - v(OUTN)
-meas tran t_valid_lo when v(VALID)=0.5 rise=1
-meas tran t_valid_hi when v(VALID)=0.5 rise=2
+meas tran t_valid_lo when v(VALID)=0.5 rise=1 td=200n
+meas tran t_valid_hi when v(VALID)=0.5 rise=2 td=200n
 let t_read_lo = t_valid_lo + 200n
 let t_read_hi = t_valid_hi + 200n
 meas tran m_held_lo find vout at=$&t_read_lo

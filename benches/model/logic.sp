@@ -9,11 +9,16 @@ model logic: pgate and the sequencer's gate netlist, asleep and then running
 .include @GATES@
 
 * ---- supply, clock and requests ---------------------------------------------------
-* RST_N is low from t = 0, so the operating point is the sleep state with the
-* domain's supply collapsed behind the header. KEEP is high, so the domain
-* stays clocked through the averaging window after the wake.
+* RST_N is low from t = 0 and the run starts from zero (uic), as at power-on,
+* so the macro settles asleep with the domain's supply collapsed behind the
+* header. The operating point of that state failed at slow_cold. KEEP is
+* high, so the domain stays clocked through the averaging window after the
+* wake.
 VDD   VDD   0 {vdd}
-VCLK  CLK   0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* clock edges in five segments each, as benches/clock.inc
+VCLK  CLK   0 pwl(0 0 50n 0 50.2n {0.2*vdd} 50.4n {0.4*vdd} 50.6n {0.6*vdd}
++                 50.8n {0.8*vdd} 51n {vdd} 100n {vdd} 100.2n {0.8*vdd} 100.4n {0.6*vdd}
++                 100.6n {0.4*vdd} 100.8n {0.2*vdd} 101n 0 150n 0) r=50n
 VRST  RST_N 0 pwl(0 0 120n 0 121n {vdd})
 VSTA  START 0 pwl(0 0 @START_ON@ 0 @START_ON_EDGE@ {vdd} @START_OFF@ {vdd} @START_OFF_EDGE@ 0)
 VKEEP KEEP  0 {vdd}
@@ -29,7 +34,7 @@ XSEQ  CLK_SEQ RST_SEQ_N START_SEQ KEEP_SEQ
 .control
 set num_threads=1
 save i(vdd) VALID PD
-tran 1n @STOP@ 0 2n
+tran 1n @STOP@ 0 2n uic
 meas tran m_sleep avg i(vdd) from=@SLEEP_FROM@ to=@SLEEP_TO@
 meas tran m_awake avg i(vdd) from=@AWAKE_FROM@ to=@STOP@
 meas tran m_pd    max v(PD)  from=@AWAKE_FROM@ to=@STOP@

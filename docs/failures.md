@@ -387,3 +387,25 @@ Cause: pgate's sampling stages hold CLK in series with a START or SLEEP device t
 Fix: benches/seq_cosim.inc, which every d_cosim deck with pgate includes, sets rshunt to 1 TΩ (about 1 pA a node): the function deck at slow_cold then reached its operating point by gmin stepping and ran in 6 min 7 s (span 489.1 mV, gain 16.30 V/V). The wake deck keeps signoff's gear at reltol 1e-4 with maxord 2 and no shunt: 1.7 µs at fast_hot, which had stopped at 1.40 µs with trapezoidal integration (and with rshunt added to it), ran through in 4 min 9 s. The sleep deck takes no shunt, so the sleep figures carry none. The full wake deck then ran at fast_hot in 32 min a launch, with 0 errors.
 
 Still open: at slow_cold the wake deck stalls 0.35 ns into the first falling CLK edge after the wake (400.35 ns with START launched 0.2 ns after its edge, 650.35 ns with 5 ns), at xpg.start_held or xpg.start_set_b, the moment the CLK device at the foot of the START sampler turns off. Tried in 1.2 us runs: gear at reltol 1e-4, trapezoidal integration, rshunt 1 TOhm, abstol 1e-10 with vntol 1e-5, itl4 100: each stalled at the same instant. A step limit of 0.05 ns or 0.2 ns ran past it (to 0.6 us and beyond), at a cost that makes the 10.8 us deck about an hour a corner. The model bench's logic deck (pgate and the gate netlist, 1.65 us) stalls the same way at slow_cold (950 ns), fast_cold and slow_hot, and runs through at tt and fast_hot (clean-clone CI run of commit 4135d3d). The wake rows and model_gain stay pending; a likely next step is a pgate sampler whose stack nodes never float (a keeper to VSS on the stack node, or CLK at the top of the stack), which the next drawn pgate has to carry anyway.
+
+## 48 Decks with pgate stopped in mid-edge at slow_cold, whatever pgate's stack nodes did
+
+Symptom: the wake deck at slow_cold stopped on 'timestep too small' 0.35 ns into a CLK edge (400.35 ns with START launched 0.2 ns after its edge), ngspice naming xpg.start_held or xpg.start_set_b. The model bench's logic deck and the transfer deck's mismatch sample 10 stopped the same way. The design review took the cause to be the floating stack nodes of pgate's START and SLEEP samplers.
+
+Cause: not those nodes. Each change below was run alone on the first 1.5 µs of the slow_cold wake deck (launch 0.2 ns), with pgate as it stood before this entry:
+- a resistor from every stack node of every pgate gate to its rail, as a keeper: 10 GΩ stopped at 650 ns, 1 GΩ at 650 ns, 100 MΩ at 950 ns;
+- `.option rshunt` on every node: 10 GΩ 750 ns, 1 GΩ 400 ns, 100 MΩ 650 ns, 10 MΩ 550 ns;
+- KLU 400 ns, vntol 1e-4 400 ns, gmin 1e-10 400 ns, trapezoidal integration 750 ns, trtol 5, 3 and 2 at 750 ns, 1,150 ns and (in the full deck) 950 and 1,450 ns;
+- a CLK with tanh edges and no breakpoint 550 ns, CLK edges of 2 ns 450.75 ns;
+- MOS decoupling capacitors replaced by ideal ones 400 ns; the header shorted, through 1.5 µs; pgate alone with the sequencer's cells replaced by resistors, through 1.5 µs.
+No shunt or keeper moved the stop for good, not even 10 MΩ on every node, so no node is left undriven at the stop. The node ngspice names is pgate's first internal node, because the deck lists pgate first, and the Newton iteration of the whole circuit failed there. The stop needs pgate and the domain's kit cells switching together at -40 °C, and it comes on the step that the integrator stretches to about 0.4 ns inside an edge, after three doublings from the edge's breakpoint. From there no shorter step recovers.
+
+Fix: every edge of the bench clock is drawn as five straight segments (benches/clock.inc). Each segment's corner is a breakpoint, so no step inside an edge exceeds 0.2 ns, while the steps between edges stay long. The whole 10.8 µs wake deck at slow_cold (launch 0.2 ns, ngspice on the deck that signoff wrote) then ran through in 679 s with the deck's step limit at 2 ns: 0 errors, 0 unknown levels, 3 conversions, power-up 100.8 ns, droop 3.08%. A step limit of 0.25 ns alone also ran through (1,251 s, same figures), and trtol 1 alone stopped at 10,100.5 ns. pgate's samplers are kept as they were.
+
+## 49 Operating point of the sleep state failed for a mismatch sample at slow_cold
+
+Symptom: the transfer deck's mismatch sample 6 at slow_cold found no operating point by any method (gmin stepping, source stepping, the transient operating point), with or without the 1 TΩ shunt of entry 47, so it gave no held output. The model bench's logic deck failed the same way at slow_cold.
+
+Cause: with RST_N low from t = 0 the operating point is the sleep state, in which pgate's latches, the collapsed sequencer domain and the floating storage nodes are held only by leakage at -40 °C, and for some mismatch draws Newton finds no solution from any start.
+
+Fix: every whole-macro deck with pgate at transistor level starts from zero (uic), as at power-on with RST_N low, the state that the datasheet requires at power-on. The macro reaches its sleep state by itself within a few nanoseconds. Sample 6's first held output is then -238.274 mV with the shunt and -238.276 mV without it, and the nominal deck gives -244.8037 mV from zero against -244.8035 mV from the operating point (ngspice on the deck that signoff wrote, first conversion). The function deck at slow_cold gives the same span (489.077 mV) and runs in 2 min 39 s, where it took 6 min through gmin stepping. The 1 TΩ shunt is taken out of benches/seq_cosim.inc. Measures of a crossing start after 200 ns, past the power-on transient, in which outputs of the drivers cross mid-rail for a fraction of a nanosecond.
