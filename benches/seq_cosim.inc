@@ -9,13 +9,6 @@
 * until then. d_cosim draws nothing from VDD_SEQ, so only pgate's header and
 * decoupling load it here.
 
-* pgate's sampling stages leave stack nodes joined only through devices that
-* are off. The kit's OSDI devices take no gmin, so at slow_cold the operating
-* point failed and the transient stalled (docs/failures.md, entry 47). A
-* 1 TOhm shunt from every node to ground, about 1 pA a node, gets both through;
-* this option applies to every deck that includes this file.
-.option rshunt=1e12
-
 .subckt giraz_seq_cosim VDD VSS CLK RST_N START KEEP PD AZ1 AZC ZERO SIG TRK VALID
 
 * ---- always-on control ---------------------------------------------------------------

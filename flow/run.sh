@@ -5,7 +5,21 @@
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
+kept=$work
 start=$(date +%s)
+
+# The stock flow and OpenROAD's source split paths at white space. A project
+# whose path holds one is read through a link in /tmp, the flow works beside
+# that link, and its folder is moved to build/flow on exit.
+case $root in
+  *[[:space:]]*)
+    scratch=$(mktemp -d /tmp/giraz-flow.XXXXXX)
+    ln -s "$root" "$scratch/root"
+    root=$scratch/root
+    work=$scratch/flow
+    rm -rf "$kept"
+    trap 'if [ -d "$work" ]; then mkdir -p "$(dirname "$kept")"; mv "$work" "$kept"; fi; rm -rf "$scratch"' EXIT ;;
+esac
 
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
 : "${PDK_ROOT:=/opt/pdk}"
@@ -34,7 +48,7 @@ export GIRAZ_PDN_TCL="$work/pdn.tcl"
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
      FLOW_VARIANT=base NUM_CORES=2 > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
-  echo "the flow stopped, see $work/flow.log" >&2
+  echo "the flow stopped, see $kept/flow.log" >&2
   exit 1
 fi
 

@@ -248,6 +248,15 @@ class Runner:
     def path(self, name):
         return os.path.join(self.folder, name)
 
+    def include(self, path):
+        """Path of an .include for a deck in this folder, relative because
+        ngspice cuts an .include at a space. Both ends are resolved first,
+        because '..' leads from the real folder, never back through a link."""
+        relative = os.path.relpath(os.path.realpath(path), os.path.realpath(self.folder))
+        if any(character.isspace() for character in relative):
+            raise BenchError(f"{path}: no path from the run folder without a space")
+        return relative
+
 
 # ----------------------------------------------------------------------------
 # Block simulations
@@ -375,7 +384,7 @@ def run_logic(runner, common):
         raise BenchError("build/rtl/giraz_seq_gates.spice is missing: run make rtl")
     cycle = 100e-9
     log = runner.simulate("logic", {
-        **common, "STDCELL": STDCELL, "GATES": gates,
+        **common, "STDCELL": runner.include(STDCELL), "GATES": runner.include(gates),
         "SLEEP_FROM": seconds(2.5 * cycle), "SLEEP_TO": seconds(2.5 * cycle + 2 * cycle),
         "START_ON": seconds(4.5 * cycle + 11e-9), "START_ON_EDGE": seconds(4.5 * cycle + 12e-9),
         "START_OFF": seconds(5.5 * cycle + 11e-9), "START_OFF_EDGE": seconds(5.5 * cycle + 12e-9),
@@ -405,8 +414,9 @@ def run_gain(runner, common):
     with open(path, "w") as handle:
         handle.write(cosim)
     log = runner.simulate("gain", {
-        **common, "GIRAZ": os.path.join(ROOT, "circuits", "giraz.spice"),
-        "FIXTURE": os.path.join(ROOT, "benches", "fixture.inc"), "COSIM": path,
+        **common, "GIRAZ": runner.include(os.path.join(ROOT, "circuits", "giraz.spice")),
+        "FIXTURE": runner.include(os.path.join(ROOT, "benches", "fixture.inc")),
+        "COSIM": runner.include(path),
         "AMPLITUDE": AMPLITUDE})
     figures = read_figures(log, ["held_lo", "held_hi"])
     return (figures["held_hi"] - figures["held_lo"]) / (2 * AMPLITUDE)
@@ -497,9 +507,9 @@ def main():
     for name, text in (("giraz_split.spice", split), ("fixture_split.inc", fixture)):
         with open(runner.path(name), "w") as handle:
             handle.write(text)
-    common = {"HEADER": header, "NETLIST": netlist_path,
-              "SPLIT": runner.path("giraz_split.spice"),
-              "FIXTURE": runner.path("fixture_split.inc")}
+    common = {"HEADER": runner.include(header), "NETLIST": runner.include(netlist_path),
+              "SPLIT": runner.include(runner.path("giraz_split.spice")),
+              "FIXTURE": runner.include(runner.path("fixture_split.inc"))}
     caps = {}
     for key, nodes in (("CIN", ("gp", "ap")), ("CCL", ("xp", "d3n")), ("CH", ("vss", "outp"))):
         caps[key + "_W"], caps[key + "_L"] = device_geometry(netlist, "cap_cmim", nodes)
