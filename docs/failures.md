@@ -400,7 +400,7 @@ Cause: not those nodes. Each change below was run alone on the first 1.5 µs of 
 - MOS decoupling capacitors replaced by ideal ones 400 ns; the header shorted, through 1.5 µs; pgate alone with the sequencer's cells replaced by resistors, through 1.5 µs.
 No shunt or keeper moved the stop for good, not even 10 MΩ on every node, so no node is left undriven at the stop. The node ngspice names is pgate's first internal node, because the deck lists pgate first, and the Newton iteration of the whole circuit failed there. The stop needs pgate and the domain's kit cells switching together at -40 °C, and it comes on the step that the integrator stretches to about 0.4 ns inside an edge, after three doublings from the edge's breakpoint. From there no shorter step recovers.
 
-Fix: every edge of the bench clock is drawn as five straight segments (benches/clock.inc). Each segment's corner is a breakpoint, so no step inside an edge exceeds 0.2 ns, while the steps between edges stay long. The whole 10.8 µs wake deck at slow_cold (launch 0.2 ns, ngspice on the deck that signoff wrote) then ran through in 679 s with the deck's step limit at 2 ns: 0 errors, 0 unknown levels, 3 conversions, power-up 100.8 ns, droop 3.08%. A step limit of 0.25 ns alone also ran through (1,251 s, same figures), and trtol 1 alone stopped at 10,100.5 ns. pgate's samplers are kept as they were.
+Fix: every edge of the bench clock is drawn as five straight segments (benches/clock.inc). Each segment's corner is a breakpoint, so no step inside an edge exceeds 0.2 ns, while the steps between edges stay long. The whole 10.8 µs wake deck at slow_cold (launch 0.2 ns, ngspice on the deck that signoff wrote) then ran through in 679 s with the deck's step limit at 2 ns: 0 errors, 0 unknown levels, 3 conversions, power-up 100.8 ns, droop 3.08%. A step limit of 0.25 ns alone also ran through (1,251 s, same figures), and trtol 1 alone stopped at 10,100.5 ns. pgate's samplers are kept as they were. Note that ngspice holds trtol at 1 in every deck with an XSPICE device (the d_cosim decks), so there an option line of trtol changes nothing.
 
 ## 49 Operating point of the sleep state failed for a mismatch sample at slow_cold
 
@@ -409,3 +409,11 @@ Symptom: the transfer deck's mismatch sample 6 at slow_cold found no operating p
 Cause: with RST_N low from t = 0 the operating point is the sleep state, in which pgate's latches, the collapsed sequencer domain and the floating storage nodes are held only by leakage at -40 °C, and for some mismatch draws Newton finds no solution from any start.
 
 Fix: every whole-macro deck with pgate at transistor level starts from zero (uic), as at power-on with RST_N low, the state that the datasheet requires at power-on. The macro reaches its sleep state by itself within a few nanoseconds. Sample 6's first held output is then -238.274 mV with the shunt and -238.276 mV without it, and the nominal deck gives -244.8037 mV from zero against -244.8035 mV from the operating point (ngspice on the deck that signoff wrote, first conversion). The function deck at slow_cold gives the same span (489.077 mV) and runs in 2 min 39 s, where it took 6 min through gmin stepping. The 1 TΩ shunt is taken out of benches/seq_cosim.inc. Measures of a crossing start after 200 ns, past the power-on transient, in which outputs of the drivers cross mid-rail for a fraction of a nanosecond.
+
+## 50 Model bench and flow gave no value under a path with a space
+
+Symptom: in a clone under "/tmp/space test", model_gain and model_power had no value ("Could not find include file"), and flow/run.sh stopped on "PLATFORM variable not set".
+
+Cause: benches/model/run.py wrote absolute .include paths, which ngspice cuts at a space. The stock flow's makefiles split DESIGN_CONFIG and VERILOG_FILES at white space, its synth.sh calls realpath on the work folder, and OpenROAD's source command splits its argument.
+
+Fix: the model bench writes every include relative to its run folder and stops with a message naming any path that would still hold a space. When the project's path holds a space, flow/run.sh reads the project through a link in /tmp, works in a folder there and moves that folder to build/flow on exit. In such a folder the model bench at tt gave 0.035%, the flow 0 violations (setup 8.601 ns, hold 0.107 ns), and startup, seq, seqcases and the core bench ran (`signoff sim` of each). A whole `signoff run` there was not made.
