@@ -6,13 +6,13 @@
 current_design giraz_seq
 
 # ---- clock pass -------------------------------------------------------------------
-# Least and greatest delay of pgate's clock pass, from the CLK pin to CLK_SEQ.
-# START and KEEP pass gates of the same structure and size in pgate, so the
-# same two figures bound their delay too. pgate's own bench (benches/pgate.sp,
-# 100 fF on CLK_SEQ) measured 0.27 ns at fast_hot and 0.67 ns at slow_cold;
-# the figures below round those outwards.
-set pass_delay_min 0.25
-set pass_delay_max 0.70
+# Least and greatest delay of pgate's passes, from CLK, START and KEEP to
+# CLK_SEQ, START_SEQ and KEEP_SEQ, rising and falling. pgate's bench measured
+# 0.133 ns (CLK rising into the clock tree's root buffer, fast_hot) and
+# 0.885 ns (START falling, slow_cold), and the rows pgate_pass_min and
+# pgate_pass_max hold every edge inside the figures below.
+set pass_delay_min 0.12
+set pass_delay_max 0.90
 
 # ---- clock ------------------------------------------------------------------------
 set clk_period 100.0
