@@ -417,3 +417,19 @@ Symptom: in a clone under "/tmp/space test", model_gain and model_power had no v
 Cause: benches/model/run.py wrote absolute .include paths, which ngspice cuts at a space. The stock flow's makefiles split DESIGN_CONFIG and VERILOG_FILES at white space, its synth.sh calls realpath on the work folder, and OpenROAD's source command splits its argument.
 
 Fix: the model bench writes every include relative to its run folder and stops with a message naming any path that would still hold a space. When the project's path holds a space, flow/run.sh reads the project through a link in /tmp, works in a folder there and moves that folder to build/flow on exit. In such a folder the model bench at tt gave 0.035%, the flow 0 violations (setup 8.601 ns, hold 0.107 ns), and startup, seq, seqcases and the core bench ran (`signoff sim` of each). A whole `signoff run` there was not made.
+
+## 51 pgate's pass delays outside the flow's constraints
+
+Symptom: pgate's bench, run on the sequencer's gate netlist, measured pass delays of 0.133 ns (CLK rising into the clock tree's root buffer, fast_hot) to 0.885 ns (START falling, slow_cold), against the 0.25 to 0.70 ns in flow/giraz_seq.sdc.
+
+Cause: the earlier block bench loaded CLK_SEQ with an assumed 100 fF and timed only the rising CLK and START edges. The routed clock port drives one buffer (about 9 fF with its net), and the 74 fF pads on START_SEQ and KEEP_SEQ, sized to match the assumed 100 fF, make the request passes the slowest, their falling edges most of all.
+
+Fix: pgate's bench times every pass edge in signoff (benches/pgate.sp, rows pgate_pass_min and pgate_pass_max), and the constraints take 0.12 and 0.90 ns. The flow then met hold with 0.048 ns at the fast corner (`sh flow/run.sh`). The pads are left as they are; resizing them would narrow the spread and save hold buffers.
+
+## 52 Power-on with RST_N high woke the macro
+
+Symptom: with VDD ramped from 0 V over 10 µs and RST_N following VDD, pgate at slow_cold came up awake at 0.75 V without a START, powered the domain without resetting it and passed PD, AZ1 and TRK transitions to drv until the domain happened to raise SLEEP at 10.2 µs. At fast_hot it came up asleep (ngspice on benches/pgate_poweron.sp with RST_N changed).
+
+Cause: the ASLEEP and RUN latches have no power-on state of their own.
+
+Fix: RST_N must be held low until VDD is within its range, which the datasheet now requires. benches/pgate_poweron.sp ramps VDD with RST_N low and finds every output, VDD_SEQ and RST_SEQ_N at its sleep value at slow_cold and fast_hot (row pgate_poweron).
