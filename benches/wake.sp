@@ -10,38 +10,86 @@
 * fails. The run starts from zero instead (uic), as at power-on, with RST_N low.
 * Trapezoidal integration with a loose reltol stalled at a falling clock edge
 * in pgate's START sampler; second-order gear at the signoff reltol runs
-* through (docs/failures.md, entry 47).
-.option maxord=2
+* through (docs/failures.md, entry 47). At slow_cold the run still stopped
+* 0.35 ns into a CLK edge until the clock's edges were drawn in segments
+* (benches/clock.inc, entry 48).
+.option maxord=2 trtol=2
 
 * ---- requests ------------------------------------------------------------------------------
 * Rising CLK edges lie at 50 + 100k ns, and every request is launched {launch} ns
-* after one. Each START is one cycle long.
-*   A  wakes the macro at 300 ns; its read window ends and SLEEP rises at 3250 ns
-*   B  comes in the cycle that SLEEP rises, so the domain stays powered
-*   C  comes in the cycle after SLEEP rises (6250 ns), so it wakes the macro at 6400 ns
-*   C2 comes during C's power-up and must be ignored
-*   KEEP rises during C and falls just before its window ends at 9350 ns
-*   D  wakes the macro at 10000 ns, and RST_N falls during its power-up
+* after one. Each START is one cycle long. Every scenario starts from power-on
+* with RST_N low and holds only its own cases, so that one run stays near
+* 10 minutes at fast_hot.
+*   1  A wakes the macro at 300 ns and converts. B comes in the cycle in which
+*      SLEEP rises at the end of A's read window, so the domain stays powered
+*      and converts again.
+*   2  A converts with KEEP, which rises at the domain's first step and falls
+*      just before the window ends. C comes in the cycle after SLEEP rises and
+*      wakes the macro at 3400 ns. C2 comes during C's power-up and must be
+*      ignored.
+*   3  A wakes the macro, and RST_N falls during its power-up, before RUN. The
+*      START after RST_N rises wakes the macro at 700 ns and converts.
+*   4  A wakes the macro, and RST_N falls in cycle 14 with SIG closed. The
+*      START after RST_N rises wakes the macro at 2100 ns and converts.
+
+* ngspice reads every .param, also those in a branch of .if that is not taken,
+* so each time has a name of its own and only the sources are chosen.
 .param t_a  = {250n   + launch*1n}
 .param t_b  = {3250n  + launch*1n}
-.param t_c  = {6350n  + launch*1n}
-.param t_c2 = {6550n  + launch*1n}
-.param t_k1 = {6650n  + launch*1n}
-.param t_k0 = {9250n  + launch*1n}
-.param t_d  = {9950n  + launch*1n}
-.param t_r0 = {10150n + launch*1n}
-.param t_r1 = {10350n + launch*1n}
+.param t_k1 = {550n   + launch*1n}
+.param t_k0 = {3150n  + launch*1n}
+.param t_c  = {3350n  + launch*1n}
+.param t_c2 = {3550n  + launch*1n}
+.param t_d0 = {351n   + launch*1n}
+.param t_d1 = {551n   + launch*1n}
+.param t_d2 = {650n   + launch*1n}
+.param t_m0 = {1760n  + launch*1n}
+.param t_m1 = {1960n  + launch*1n}
+.param t_m2 = {2050n  + launch*1n}
 
-VCLK  CLK   0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-VRST  RST_N 0 pwl(0 0 {150n + launch*1n} 0 {151n + launch*1n} {vdd}
-+                 {t_r0} {vdd} {t_r0 + 1n} 0 {t_r1} 0 {t_r1 + 1n} {vdd})
+.if (scenario == 1)
+VRST  RST_N 0 pwl(0 0 {150n + launch*1n} 0 {151n + launch*1n} {vdd})
 VSTA  START 0 pwl(0 0
 +                 {t_a}  0 {t_a  + 1n} {vdd} {t_a  + 100n} {vdd} {t_a  + 101n} 0
-+                 {t_b}  0 {t_b  + 1n} {vdd} {t_b  + 100n} {vdd} {t_b  + 101n} 0
++                 {t_b}  0 {t_b  + 1n} {vdd} {t_b  + 100n} {vdd} {t_b  + 101n} 0)
+VKEEP KEEP  0 0
+.csparam tstop = 5.5u
+
+.elseif (scenario == 2)
+VRST  RST_N 0 pwl(0 0 {150n + launch*1n} 0 {151n + launch*1n} {vdd})
+VSTA  START 0 pwl(0 0
++                 {t_a}  0 {t_a  + 1n} {vdd} {t_a  + 100n} {vdd} {t_a  + 101n} 0
 +                 {t_c}  0 {t_c  + 1n} {vdd} {t_c  + 100n} {vdd} {t_c  + 101n} 0
-+                 {t_c2} 0 {t_c2 + 1n} {vdd} {t_c2 + 100n} {vdd} {t_c2 + 101n} 0
-+                 {t_d}  0 {t_d  + 1n} {vdd} {t_d  + 100n} {vdd} {t_d  + 101n} 0)
++                 {t_c2} 0 {t_c2 + 1n} {vdd} {t_c2 + 100n} {vdd} {t_c2 + 101n} 0)
 VKEEP KEEP  0 pwl(0 0 {t_k1} 0 {t_k1 + 1n} {vdd} {t_k0} {vdd} {t_k0 + 1n} 0)
+.csparam tstop = 5.5u
+
+.elseif (scenario == 3)
+* RST_N falls 1 ns after the first rising edge of the power-up, once START has fallen
+* Mid-run RST_N edges are drawn in five segments, as the clock's, because a
+* single 1 ns ramp stopped ngspice in mid-edge at fast_hot (entry 48).
+VRST  RST_N 0 pwl(0 0 {150n + launch*1n} 0 {151n + launch*1n} {vdd}
++                 {t_d0} {vdd} {t_d0 + 0.2n} {0.8*vdd} {t_d0 + 0.4n} {0.6*vdd} {t_d0 + 0.6n} {0.4*vdd} {t_d0 + 0.8n} {0.2*vdd} {t_d0 + 1n} 0
++                 {t_d1} 0 {t_d1 + 0.2n} {0.2*vdd} {t_d1 + 0.4n} {0.4*vdd} {t_d1 + 0.6n} {0.6*vdd} {t_d1 + 0.8n} {0.8*vdd} {t_d1 + 1n} {vdd})
+VSTA  START 0 pwl(0 0
++                 {t_a}  0 {t_a  + 1n} {vdd} {t_a  + 100n} {vdd} {t_a  + 101n} 0
++                 {t_d2} 0 {t_d2 + 1n} {vdd} {t_d2 + 100n} {vdd} {t_d2 + 101n} 0)
+VKEEP KEEP  0 0
+.csparam tstop = 3.9u
+
+.elseif (scenario == 4)
+VRST  RST_N 0 pwl(0 0 {150n + launch*1n} 0 {151n + launch*1n} {vdd}
++                 {t_m0} {vdd} {t_m0 + 0.2n} {0.8*vdd} {t_m0 + 0.4n} {0.6*vdd} {t_m0 + 0.6n} {0.4*vdd} {t_m0 + 0.8n} {0.2*vdd} {t_m0 + 1n} 0
++                 {t_m1} 0 {t_m1 + 0.2n} {0.2*vdd} {t_m1 + 0.4n} {0.4*vdd} {t_m1 + 0.6n} {0.6*vdd} {t_m1 + 0.8n} {0.8*vdd} {t_m1 + 1n} {vdd})
+VSTA  START 0 pwl(0 0
++                 {t_a}  0 {t_a  + 1n} {vdd} {t_a  + 100n} {vdd} {t_a  + 101n} 0
++                 {t_m2} 0 {t_m2 + 1n} {vdd} {t_m2 + 100n} {vdd} {t_m2 + 101n} 0)
+VKEEP KEEP  0 0
+.csparam tstop = 5.3u
+.endif
+.csparam scenario = {scenario}
+
+.include benches/clock.inc
 
 * ---- always-on control and the sequencer domain --------------------------------------------
 VDD   VDD   0 {vdd}
@@ -72,9 +120,10 @@ CVAL  VALID  0 50f
 .control
 set num_threads=1
 save CLK START KEEP RST_N PD_IN AZ1_IN AZC_IN ZERO_IN SIG_IN TRK_IN VALID VDD_SEQ RST_SEQ_N CLK_SEQ
-tran 0.5n 10.8u uic
+echo wake scenario $&scenario to $&tstop s
+tran 2n $&tstop uic
 
-* ---- waveforms for the cycle check ---------------------------------------------------------
+* ---- waveforms for the half-cycle check ---------------------------------------------------
 * Column order is the post script's: time and value for each vector.
 wrdata wake.txt v(CLK) v(START) v(KEEP) v(RST_N) v(PD_IN) v(AZ1_IN) v(AZC_IN) v(ZERO_IN) v(SIG_IN) v(TRK_IN) v(VALID) v(VDD_SEQ) v(RST_SEQ_N) v(CLK_SEQ)
 .endc

@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
 # ============================================================================
-# wake_check.py: cycle check of a transistor-level wake
+# wake_check.py: half-cycle check of a transistor-level wake
 # ============================================================================
-"""Reads the waveforms that the wake deck wrote, rebuilds the outputs that
-pgate and the sequencer must give from the inputs seen at each clock edge,
-and counts the outputs that differ or sit between the logic levels. Prints
-errors, unknowns, conversions, start_to_pd_ns, supply_ns, run_ns,
-powerup_ns and droop_pct."""
 
+import bisect
 import math
 import os
 import sys
@@ -26,15 +22,26 @@ HOLD         = 18
 SIGNAL_OPEN  = 19
 WINDOW_END   = 29
 
-# sampling instants around the edges, in seconds
+# times in seconds, levels in fractions of VDD
 INPUT_LEAD    = 2e-9       # inputs before a rising edge, as the domain's flops see them
-RESET_LAG     = 10e-9      # RST_N after a rising edge, past any launch delay
-OUTPUT_LAG    = 45e-9      # outputs settled, before the falling edge
+SETTLE        = 2e-9       # allowed to an output after its own crossing
 DROOP_SPAN    = 30e-9      # VDD_SEQ minimum after a domain clock edge
-UNKNOWN_BAND  = (0.2, 0.8) # fractions of VDD between which a level is unknown
+UNKNOWN_BAND  = (0.2, 0.8) # between these a level is unknown
+SUPPLY_GOOD   = 0.95
 
 SLEEP_VALUES  = dict(PD=1, AZ1=0, AZC=0, ZERO=0, SIG=0, TRK=0, VALID=0)
 CYCLE0_VALUES = dict(PD=0, AZ1=1, AZC=1, ZERO=1, SIG=0, TRK=0, VALID=0)
+
+# What each scenario of the deck holds: its wake edges in ns (those cut by
+# RST_N included), its RST_N falls after the power-on release, its KEEP
+# pulses and its VALID pulses. A deck whose inputs differ is not the scenario
+# it claims, so the check stops.
+SCENARIOS = {
+    1: dict(wakes=[300], resets=0, keeps=0, conversions=2),          # A, B in the SLEEP cycle
+    2: dict(wakes=[300, 3400], resets=0, keeps=1, conversions=2),    # A with KEEP, C, C2 ignored
+    3: dict(wakes=[300, 700], resets=1, keeps=0, conversions=1),     # RST_N in the power-up
+    4: dict(wakes=[300, 2100], resets=1, keeps=0, conversions=1),    # RST_N in cycle 14
+}
 
 
 class WakeError(Exception):
@@ -59,6 +66,8 @@ def read_waves(path):
                 values = [float(field) for field in fields]
             except ValueError:
                 raise WakeError(f"{path}: unreadable line: {line.strip()}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise WakeError(f"{path}: value not finite: {line.strip()}")
             times.append(values[0])
             for index in range(len(SIGNALS)):
                 columns[index].append(values[2 * index + 1])
@@ -81,41 +90,42 @@ class Waves:
             return values[0]
         if time >= times[-1]:
             return values[-1]
-        low, high = 0, len(times) - 1
-        while high - low > 1:
-            middle = (low + high) // 2
-            if times[middle] <= time:
-                low = middle
-            else:
-                high = middle
+        high = bisect.bisect_right(times, time)
+        low = high - 1
         span = times[high] - times[low]
         if span <= 0:
             return values[high]
         weight = (time - times[low]) / span
         return values[low] + weight * (values[high] - values[low])
 
-    def crossings(self, name, level, rising, start=0.0):
+    def crossings(self, name, level, rising, start=0.0, stop=math.inf):
         times, values = self.times, self.signals[name]
         found = []
-        for index in range(1, len(times)):
+        first = max(1, bisect.bisect_right(times, start))
+        last = bisect.bisect_left(times, stop) if stop < math.inf else len(times)
+        for index in range(first, min(last + 1, len(times))):
             before, after = values[index - 1], values[index]
-            if times[index] <= start:
-                continue
             crossed = before < level <= after if rising else before > level >= after
             if crossed:
                 weight = (level - before) / (after - before)
-                found.append(times[index - 1] + weight * (times[index] - times[index - 1]))
+                time = times[index - 1] + weight * (times[index] - times[index - 1])
+                if start < time <= stop:
+                    found.append(time)
         return found
 
+    def extremes(self, name, start, stop):
+        times, values = self.times, self.signals[name]
+        first = bisect.bisect_left(times, start)
+        last = bisect.bisect_right(times, stop)
+        inside = values[first:last] + [self.at(name, start), self.at(name, stop)]
+        return min(inside), max(inside)
+
     def minimum(self, name, start, stop):
-        values = [v for t, v in zip(self.times, self.signals[name]) if start <= t <= stop]
-        values.append(self.at(name, start))
-        values.append(self.at(name, stop))
-        return min(values)
+        return self.extremes(name, start, stop)[0]
 
 
 # ----------------------------------------------------------------------------
-# Reference of pgate and the sequencer, edge by edge
+# Reference of pgate and the sequencer, event by event
 # ----------------------------------------------------------------------------
 
 class Sequencer:
@@ -163,22 +173,25 @@ class Sequencer:
         self.sleep = int(idle_next and not keep)
 
 
-def expected_cycles(waves, vdd):
-    """Expected outputs after each rising CLK edge, with the wake edges."""
+def expected_levels(waves, vdd):
+    """Outputs expected after each CLK edge and each RST_N fall, with the
+    wake edges. RST_N is asynchronous, so its fall starts a segment of its own."""
     half = vdd / 2
     rising = waves.crossings("CLK", half, True)
     falling = waves.crossings("CLK", half, False)
     if len(rising) < 3 or len(falling) < 3:
         raise WakeError("fewer than three clock cycles in the run")
+    events = sorted([(t, "rise") for t in rising] + [(t, "fall") for t in falling]
+                    + [(t, "reset") for t in waves.crossings("RST_N", half, False)])
 
     def level(name, time):
         return waves.at(name, time) > half
 
     asleep, run, enabled = True, False, False
     sequencer = Sequencer()
-    cycles, wakes = [], []
-    for edge in rising:
-        if enabled:
+    segments, wakes = [], []
+    for time, kind in events:
+        if kind == "rise" and enabled:
             if not run:
                 sequencer.sync = (0, 0)
                 sequencer.reset()
@@ -186,12 +199,23 @@ def expected_cycles(waves, vdd):
                 released = sequencer.sync[1]
                 sequencer.sync = (1, sequencer.sync[0])
                 if released:
-                    sequencer.edge(level("START", edge - INPUT_LEAD), level("KEEP", edge - INPUT_LEAD))
+                    sequencer.edge(level("START", time - INPUT_LEAD), level("KEEP", time - INPUT_LEAD))
                 else:
                     sequencer.reset()
-
-        if not level("RST_N", edge + RESET_LAG):
-            asleep, run = True, False
+        elif kind == "fall":
+            was_asleep = asleep
+            if not level("RST_N", time):
+                asleep = True
+            elif level("START", time):
+                asleep = False
+                if was_asleep:
+                    wakes.append(time)
+            elif sequencer.sleep and run:
+                asleep = True
+            run = (not was_asleep) and (not asleep)
+            enabled = not asleep
+        elif kind == "reset":
+            asleep, run, enabled = True, False, False
 
         if run:
             want = dict(sequencer.outputs)
@@ -199,42 +223,48 @@ def expected_cycles(waves, vdd):
             want = dict(SLEEP_VALUES)
         else:
             want = dict(CYCLE0_VALUES)
-        check = edge + OUTPUT_LAG
-        if check < waves.times[-1]:
-            cycles.append((check, want))
-
-        following = [f for f in falling if edge < f < edge + 0.75 * (rising[1] - rising[0])]
-        if not following:
-            break
-        fall = following[0]
-        was_asleep = asleep
-        if not level("RST_N", fall):
-            asleep = True
-        elif level("START", fall):
-            asleep = False
-            if was_asleep:
-                wakes.append(fall)
-        elif sequencer.sleep and run:
-            asleep = True
-        run = (not was_asleep) and (not asleep)
-        enabled = not asleep
-    return cycles, wakes
+        segments.append((time, want))
+    return segments, wakes
 
 
-def count_errors(waves, cycles, vdd):
-    errors = unknowns = 0
+# ----------------------------------------------------------------------------
+# Half-cycle check
+# ----------------------------------------------------------------------------
+
+def count_errors(waves, segments, vdd):
+    """Each output must stay at its level from a segment's start to its end.
+    An output whose level changes there is judged from SETTLE after its own
+    crossing. A segment that ends between the levels counts as unknown."""
     low, high = UNKNOWN_BAND[0] * vdd, UNKNOWN_BAND[1] * vdd
+    stop = waves.times[-1]
+    settled = dict.fromkeys(OUTPUTS, 0.0)
+    errors = unknowns = 0
     report = []
-    for time, want in cycles:
+    for index, (start, want) in enumerate(segments):
+        end = segments[index + 1][0] if index + 1 < len(segments) else stop
+        if end <= start:
+            continue
+        before = segments[index - 1][1] if index else want
         for name in OUTPUTS:
-            value = waves.at(name, time)
-            if low < value < high:
+            wanted = want[name]
+            if before[name] != wanted:
+                found = waves.crossings(name, vdd / 2, bool(wanted), start=start,
+                                        stop=max(end, start + SETTLE))
+                if found:
+                    settled[name] = found[0] + SETTLE
+            begin = max(start, settled[name])
+            if begin >= end:
+                continue
+            lowest, highest = waves.extremes(name, begin, end)
+            final = waves.at(name, end)
+            span = f"{begin * 1e9:.1f} to {end * 1e9:.1f} ns {name}"
+            if low < final < high:
                 unknowns += 1
                 errors += 1
-                report.append(f"{time * 1e9:.1f} ns {name} unknown at {value:.3f} V")
-            elif int(value > vdd / 2) != want[name]:
+                report.append(f"{span} ends unknown at {final:.3f} V")
+            elif (highest > low) if wanted == 0 else (lowest < high):
                 errors += 1
-                report.append(f"{time * 1e9:.1f} ns {name} is {int(value > vdd / 2)}, want {want[name]}")
+                report.append(f"{span} wants {wanted}, spans {lowest:.3f} to {highest:.3f} V")
     return errors, unknowns, report
 
 
@@ -243,17 +273,33 @@ def count_errors(waves, cycles, vdd):
 # ----------------------------------------------------------------------------
 
 def powerup_figures(waves, wakes, vdd):
+    """Supply and release delays from each wake, and the release's margin
+    over the supply. A wake that RST_N cuts before the release has no
+    power-up to judge and is left out."""
     if not wakes:
         raise WakeError("the run has no wake")
-    supply, release = [], []
+    resets = waves.crossings("RST_N", vdd / 2, False)
+    supply, release, margin = [], [], []
     for wake in wakes:
-        good = waves.crossings("VDD_SEQ", 0.95 * vdd, True, start=wake)
-        run = waves.crossings("RST_SEQ_N", vdd / 2, True, start=wake)
-        if not good or not run:
-            raise WakeError(f"no power-up after the wake at {wake * 1e9:.1f} ns")
-        supply.append(good[0] - wake)
+        cut = next((t for t in resets if t > wake), math.inf)
+        run = waves.crossings("RST_SEQ_N", vdd / 2, True, start=wake, stop=cut)
+        if not run:
+            if cut < math.inf:
+                continue
+            raise WakeError(f"the domain's reset never rose after the wake at {wake * 1e9:.1f} ns")
+        if waves.at("VDD_SEQ", wake) >= SUPPLY_GOOD * vdd:
+            good = wake
+        else:
+            found = waves.crossings("VDD_SEQ", SUPPLY_GOOD * vdd, True, start=wake, stop=cut)
+            if not found:
+                raise WakeError(f"VDD_SEQ never reached {SUPPLY_GOOD:.0%} after the wake at {wake * 1e9:.1f} ns")
+            good = found[0]
+        supply.append(good - wake)
         release.append(run[0] - wake)
-    return max(supply), max(release)
+        margin.append(run[0] - good)
+    if not supply:
+        raise WakeError("no wake ran to the domain's release")
+    return max(supply), max(release), min(margin)
 
 
 def droop(waves, vdd):
@@ -275,31 +321,49 @@ def droop(waves, vdd):
 # Main
 # ----------------------------------------------------------------------------
 
-def analyse(path, vdd):
+def analyse(path, vdd, wanted):
     waves = read_waves(path)
-    cycles, wakes = expected_cycles(waves, vdd)
-    errors, unknowns, report = count_errors(waves, cycles, vdd)
-    supply, release = powerup_figures(waves, wakes, vdd)
+    segments, wakes = expected_levels(waves, vdd)
+    half = vdd / 2
+    given = dict(wakes=[math.floor(wake * 1e9) for wake in wakes],
+                 resets=len(waves.crossings("RST_N", half, False)),
+                 keeps=len(waves.crossings("KEEP", half, True)))
+    for name, value in given.items():
+        if value != wanted[name]:
+            raise WakeError(f"the inputs give {name} {value}, the scenario has {wanted[name]}")
+    errors, unknowns, report = count_errors(waves, segments, vdd)
+    conversions = len(waves.crossings("VALID", half, True))
+    if conversions != wanted["conversions"]:
+        errors += 1
+        report.append(f"{conversions} conversions, the scenario requests {wanted['conversions']}")
+    supply, release, margin = powerup_figures(waves, wakes, vdd)
     pd_falls = waves.crossings("PD", vdd / 2, False, start=wakes[0])
     if not pd_falls:
         raise WakeError("PD never fell after the first wake")
-    conversions = len(waves.crossings("VALID", vdd / 2, True))
     figures = dict(errors=errors, unknowns=unknowns, conversions=conversions,
                    start_to_pd_ns=(pd_falls[0] - wakes[0]) * 1e9,
                    supply_ns=supply * 1e9, run_ns=release * 1e9,
-                   powerup_ns=max(supply, release) * 1e9, droop_pct=droop(waves, vdd))
+                   powerup_ns=max(supply, release) * 1e9,
+                   release_margin_ns=margin * 1e9, droop_pct=droop(waves, vdd))
     return figures, report
+
+
+def number(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError):
+        raise WakeError(f"{name} is not set to a number") from None
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("wake_check: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 1
-    try:
-        figures, report = analyse(os.path.join(folder, "wake.txt"), vdd)
+        vdd = number("SIGNOFF_VDD")
+        scenario = number("SIGNOFF_SCENARIO")
+        if scenario not in SCENARIOS:
+            raise WakeError(f"no scenario {scenario:g}")
+        print(f"wake_check: scenario {scenario:g}, launch {os.environ.get('SIGNOFF_LAUNCH', '?')} ns")
+        figures, report = analyse(os.path.join(folder, "wake.txt"), vdd, SCENARIOS[int(scenario)])
     except (OSError, WakeError) as error:
         print(f"wake_check: {error}", file=sys.stderr)
         return 1
