@@ -39,43 +39,49 @@ The ADC's 2 pF per side must stay connected to OUTP and OUTN from TRK rising unt
 
 ## 3 Results
 
-The figures below come from the runs named in the last column, all on 2026-12-22. Run A is `signoff run signoff/giraz.toml --only spec` of commit 5ba6dec, whose circuits are this commit's; this commit changed only bench options after it (a 1 TΩ shunt in benches/seq_cosim.inc, signoff's gear integration in the wake deck) and the wake check's droop rule (docs/failures.md, entry 47). Runs B are direct ngspice runs of the decks that run A wrote, with this commit's options, at the corners where run A stopped. Run C is `sh flow/run.sh` of this commit. The core rows (signoff/core.toml) come from the clean-clone CI run recorded for commit 876af03, and the core has not changed since. Each CI run prints its own figures, which supersede these. In every whole-macro bench the core (C_IN, stages 1 to 3 and the clamp) is the netlist extracted from its drawn layout, and the bias, drivers, input switches, follower and pgate are schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The function, transfer, wakeup and model decks run pgate at transistor level and the sequencer in d_cosim under Icarus; the sleep, wake and model logic decks run pgate with the sequencer's gate netlist in the kit's standard cells at transistor level.
+The figures below come from run D, the clean-clone CI run (`bash .ci/run`, empty HOME, ../shared beside it) of commit bf64ba7 on 2026-12-23, unless the last column names another. This commit changed only the wake deck's stop times and the documents after it. Run C is `sh flow/run.sh`, and the core rows (signoff/core.toml) are run D's. In every whole-macro bench the core (C_IN, stages 1 to 3 and the clamp) is the netlist extracted from its drawn layout, and the bias, drivers, input switches, follower and pgate are schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The function, transfer, wakeup and model decks run pgate at transistor level and the sequencer in d_cosim under Icarus; the sleep, wake, pgate and model logic decks run pgate with the sequencer's gate netlist in the kit's standard cells at transistor level. Every deck with pgate starts from zero, as at power-on with RST_N low, and draws its clock edges in five segments (docs/failures.md, entries 48 and 49).
 
 | row | limit | result | corners | run | status |
 |---|---|---|---|---|---|
-| function_tt, held span for ±15 mV | 390 to 570 mV | 466.5 mV | tt | A | met |
-| function, held span for ±15 mV | 390 to 570 mV | 441.3 (slow_hot) to 511.2 mV (fast_cold) | all five; slow_cold 489.1 mV from B | A, B | met |
-| gain, best-fit slope | 13 to 19 V/V | 14.74 (slow_hot) to 17.13 V/V (fast_cold) | all five; slow_cold 16.45 from B | A, B | met |
-| linearity, deviation from best fit | at most 1% | 0.24 to 0.94% (0.936% at slow_cold) | all five; slow_cold from B | A, B | met |
-| power, active | at most 260 µW | 229.4 µW | tt | A | met |
-| offset, mean ± 3σ, 30 samples | within ±600 µV | −219 to +273 µV | tt at -40 and 105 °C | A | met |
-| offset_stretch | within ±250 µV | +273 µV at 105 °C | tt | A | missed (stretch, printed only) |
-| noise, input-referred, one sample | at most 180 µV rms | 55.0 to 58.0 µV | tt, slow_hot, fast_hot at 105 °C | A | met (estimate from .noise plus kT/C) |
-| wakeup, error of the first held output | at most 0.5% | 0.0004 to 0.0042% | all five; slow_cold 0.00045% from B | A, B | met |
-| start_to_hold (project row), wake edge to VALID | at most 1,900 ns | 1,850.9 to 1,851.5 ns | all five; slow_cold from B | A, B | met |
-| sleep_current | at most 1 µA | 0.224 µA | fast_hot | A | met |
-| startup, bias within 1% | at most 800 ns | 181 to 263 ns | all five | A | met |
-| stability, AZ loop phase margin | at least 60° | 98.5 to 99.9° | all five | A | met |
-| core settling (signoff/core.toml) | at most 0.05% | 0.0004 to 0.014% | all five | 876af03 | met |
-| core drc, lvs (signoff/core.toml) | zero errors, match | 0 errors, match, 8,320 µm² | | 876af03 | met |
-| seq_cases (project row), failed sequencer checks | 0 | 0 (71 conversions, 62 from a wake) | Icarus | A | met |
-| wake_errors (project row), transistor-level wakes and races | 0 | 0, no unknown level, 3 conversions, both launches | fast_hot; slow_cold stalls | B | pending |
-| wake_powerup (project row), wake to domain running | at most 300 ns | 100.4 ns | fast_hot | B | pending |
-| wake_droop (project row), VDD_SEQ at a domain edge | at most 5% | 3.45% | fast_hot | B | pending |
-| bias_supply (project row), NB change from 1.08 to 1.32 V | within ±2% | 0.18 to 0.32% | all five | A | met |
-| stage3_steering (project row), stage 3 ΔI/I at full scale | at most 0.45 | 0.17 to 0.39 | all five | A | met |
-| gain_spread (project row), offset samples' gain, mean ± 3σ | 13 to 19 V/V | 13.99 to 17.93 V/V | tt at -40 and 105 °C | A | met |
-| model_gain, model against transistor gain | at most 3% | 0.035% (tt), 0.125% (fast_hot) | tt and fast_hot; the logic deck stalls at slow_cold, slow_hot and fast_cold | CI of 4135d3d | pending |
-| model_power (stretch), average at 1 kS/s | at most 1 µW | 0.485 µW | tt by `signoff sim` | | met (model) |
-| seq_bench, reference-model bench on RTL and gates | 0 failures | 0 in 783,398 checks each | Icarus | A | met |
-| seq_reset, unknown outputs after reset | 0 | 0 | Icarus | A | met |
-| flow_violations, stock OpenROAD flow | 0 | 0 | slow and fast | C | met |
-| flow_setup_slack, 5% derate | at least 0 ns | 8.601 ns | slow and fast | C | met |
-| flow_hold_slack, 5% derate, clock pass included | at least 0 ns | 0.107 ns | slow and fast | C | met |
+| function_tt, held span for ±15 mV | 390 to 570 mV | 466.5 mV | tt | D | met |
+| function, held span for ±15 mV | 390 to 570 mV | 441.3 (slow_hot) to 511.2 mV (fast_cold) | all five | D | met |
+| gain, best-fit slope | 13 to 19 V/V | 14.74 (slow_hot) to 17.13 V/V (fast_cold) | all five | D | met |
+| linearity, deviation from best fit | at most 1% | 0.24 to 0.94% (0.9355% at slow_cold) | all five | D | met |
+| power, active | at most 260 µW | 231.5 µW | tt | D | met |
+| offset, mean ± 3σ, 30 samples | within ±600 µV | −219 to +273 µV | tt at -40 and 105 °C | D | met |
+| offset_stretch | within ±250 µV | +273 µV at 105 °C | tt | D | missed (stretch, printed only) |
+| noise, input-referred, one sample | at most 180 µV rms | 55.0 to 58.0 µV | tt, slow_hot, fast_hot at 105 °C | D | met (estimate from .noise plus kT/C) |
+| wakeup, error of the first held output | at most 0.5% | 0.0009 to 0.0067% | all five | D | met |
+| start_to_hold (project row), wake edge to VALID | at most 1,900 ns | 1,850.9 to 1,851.5 ns | all five | D | met |
+| sleep_current | at most 1 µA | 0.224 µA | fast_hot | D | met |
+| startup, bias within 1% | at most 800 ns | 181 to 263 ns | all five | D | met |
+| stability, AZ loop phase margin | at least 60° | 98.5 to 99.9° | all five | D | met |
+| core settling (signoff/core.toml) | at most 0.05% | 0.0004 to 0.014% | all five | D | met |
+| core drc, lvs (signoff/core.toml) | zero errors, match | 0 errors, match, 8,320 µm² | | D | met |
+| model_gain, model against transistor gain | at most 3% | 0.0005 (tt) to 0.22% (fast_cold) | all five | D | met |
+| model_power (stretch), average at 1 kS/s | at most 1 µW | 0.485 µW | tt | D | met (model) |
+| seq_cases (project row), failed sequencer checks | 0 | 0 | Icarus | D | met |
+| seq_bench, reference-model bench on RTL and gates | 0 failures | 0 in 783,398 checks each | Icarus | D | met |
+| seq_reset, unknown outputs after reset | 0 | 0 | Icarus | D | met |
+| wake_errors (project row), transistor-level wakes, races and resets | 0 | 0, no unknown level | slow_cold, fast_hot, both launches, four scenarios | D | met |
+| wake_powerup (project row), wake to domain running | at most 300 ns | 100.5 (fast_hot) to 101.2 ns (slow_cold) | slow_cold, fast_hot | D | met |
+| wake_droop (project row), VDD_SEQ after a domain edge | at most 5% | 2.13 to 3.43% | slow_cold, fast_hot | D | met |
+| wake_release (project row), reset release after VDD_SEQ at 95% | at least 0 ns | 60.6 (slow_cold) to 75.3 ns (fast_hot) | slow_cold, fast_hot | D | met |
+| pgate_pass_min, pgate_pass_max (project rows), CLK, START and KEEP pass delays | 0.12 to 0.90 ns | 0.133 ns (CLK rising, fast_hot) to 0.885 ns (START falling, slow_cold) | slow_cold, fast_hot | D | met |
+| pgate_entry_glitch_mv (project row), AZ1, AZC, ZERO after RST_N in step 13 | at most 100 mV | 1.6 mV (slow_cold), 1.2 mV (fast_hot) | slow_cold, fast_hot | D | met |
+| pgate_poweron (project row), outputs off their sleep value after a VDD ramp with RST_N low | 0 | 0 | slow_cold, fast_hot | D | met |
+| gain_inn_low, linearity_inn_low (project rows), INN at -20 mV | 13 to 19 V/V, at most 1% | 16.448 V/V, 0.936% | slow_cold | D | met |
+| gain_inn_high, linearity_inn_high (project rows), INN at +20 mV | 13 to 19 V/V, at most 1% | 14.793 V/V, 0.384% | fast_hot | D | met |
+| bias_supply (project row), NB change from 1.08 to 1.32 V | within ±2% | 0.18 to 0.32% | all five | D | met |
+| stage3_steering (project row), stage 3 ΔI/I at full scale | at most 0.45 | 0.17 to 0.39 | all five | D | met |
+| gain_spread (project row), offset samples' gain, mean ± 3σ | 13 to 19 V/V | 13.99 to 17.93 V/V | tt at -40 and 105 °C | D | met |
+| flow_violations, stock OpenROAD flow | 0 | 0 | slow and fast | D | met |
+| flow_setup_slack, 5% derate | at least 0 ns | 8.398 ns | slow and fast | D | met |
+| flow_hold_slack, 5% derate, clock pass included | at least 0 ns | 0.048 ns | slow and fast | D | met |
 
-The model bench's logic deck (pgate with the gate netlist) stalls the same way at slow_cold, slow_hot and fast_cold, so model_gain stays in signoff/pending too. The wake rows stay in signoff/pending: at slow_cold the transistor-level wake stalls on "timestep too small" 0.35 ns into the first falling CLK edge after the wake, in pgate's START sampler (docs/failures.md, entry 47). A step limit of 0.2 ns ran past that edge in a shortened run, but the whole deck would then take about an hour a corner.
+The mismatch samples of the transfer deck at slow_cold and fast_cold, ten each, all run through since the decks start from zero (`signoff sim signoff/giraz.toml transfer --corner slow_cold,fast_cold --samples 10`, on the deck before its 21-cycle spacing). Their linearity is 0.83 to 1.67% at slow_cold, six of ten over 1%, and 0.51 to 0.95% at fast_cold. The linearity row is met at the nominal corners, and the row over mismatch is the work of its own issue.
 
-The four planted faults are caught in the same run. The start-up kick left out of the bias fails startup. Stage 2's loads drawn at the degeneration's length fail function_tt (239 mV), and move the model's gain with the transistors' to 8.01 V/V (`signoff sim` of the model bench at tt on a patched copy). The clamp capacitors wired without the stage 3 crossing fail the core's LVS, and AZC released before AZ1 fails seq_bench.
+The planted faults are caught in the same run. The start-up kick left out of the bias fails startup. Stage 2's loads drawn at the degeneration's length fail function_tt, and move the model's gain with the transistors' to 8.01 V/V (`signoff sim` of the model bench at tt on a patched copy, earlier release). The clamp capacitors wired without the stage 3 crossing fail the core's LVS, AZC released before AZ1 fails seq_bench, and a sequencer that restarts its count after the power-up fails seq_cases. One planted case is a listed miss: tests/faults/pgate_reset_parallel.patch drives the domain's reset beside the isolation again (design review G2), and with it AZ1, AZC and ZERO still peak at only 1.2 to 1.8 mV after RST_N in step 13 at all five corners, as without it (`signoff sim` of pgate_entry on a patched copy). The domain's reset reaches those outputs through the synchroniser and the output flops 0.56 ns (fast_hot) to 1.28 ns (slow_cold) after the isolation holds, so the race cannot show on this gate netlist. The patch has no fault entry, and CI does not run it.
 
 The benches also print figures for the design review (docs/design_review.rst). The table below gives them from the earlier release's run unless a row names run A.
 
@@ -115,26 +121,28 @@ make sim     # the function bench at tt: held outputs, span, gain and active pow
 make test    # what CI runs: unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `make sim` and `make test` build what they need on a fresh clone: the sequencer (`make rtl`), the core's layout (`make gds`) and a Python environment in build/venv with numpy, scipy, matplotlib and pytest from PyPI, which the Makefile puts first on PATH, because the model bench runs `python3` and needs numpy and scipy. If a pip install fails half-way, delete build/venv before the next try. On a fresh clone of commit 4135d3d with an empty HOME, `make sim` built the environment, the sequencer and the core's layout and ran the function bench at tt in 7 min 36 s (held span 466.4 mV, active power 230.3 µW), beside a CI run on the same machine. `bash .ci/run` installs make, Icarus and python3-venv from Debian when they are missing and runs `make test`. The flow needs the OpenROAD flow in $FLOW_HOME, and the plot tests need $PYTHON_EXE, a Python with the klayout module.
+`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `make sim` and `make test` build what they need on a fresh clone: the sequencer (`make rtl`), the core's layout (`make gds`) and a Python environment in build/venv with numpy, scipy, matplotlib and pytest from PyPI, which the Makefile puts first on PATH, because the model bench runs `python3` and needs numpy and scipy. If a pip install fails half-way, delete build/venv before the next try. On a fresh clone of commit bf64ba7 with an empty HOME, `make sim` built the environment, the sequencer and the core's layout and ran the function bench at tt in 6 min 9 s (held span 466.5 mV, active power 231.5 µW), beside a CI run on the same machine. `bash .ci/run` installs make, Icarus and python3-venv from Debian when they are missing and runs `make test`. The flow needs the OpenROAD flow in $FLOW_HOME, and the plot tests need $PYTHON_EXE, a Python with the klayout module.
 
 ## 5 Simulation time
 
-Every bench runs one ngspice process per corner and sample, with `set num_threads=1`. The table gives the runs of each bench and the wall time of one run, alone or beside a few others on 8 cores, from run A and runs B of section 3 where they name it, and from the earlier release otherwise. pgate at transistor level makes the d_cosim decks about ten times slower than before, because every CLK edge now moves transistors; the wake deck, with the sequencer's kit cells as well, is the longest run.
+Every bench runs one ngspice process per corner and sample, with `set num_threads=1`. The table gives the runs of each bench in CI and the wall time of one run beside others on 8 cores (load 5 to 10), from `signoff sim` runs of this commit's decks or of decks that differ from them only in their stop time.
 
 | bench | runs | wall time of one run |
 |---|---|---|
-| wake (pgate and gate netlist, 10.8 µs) | 4 | 32 min at fast_hot; about 1.5 min to the slow_cold stall |
+| wake (pgate and gate netlist, four scenarios of 3.9 to 5.5 µs) | 16 | 10 to 15 min at slow_cold |
+| transfer (pgate, 15.0 µs) | 7 | 7 min 14 s at slow_cold |
 | sleep (pgate and gate netlist) | 1 | about 10 min |
-| transfer (pgate, 15.8 µs) | 5 | 15 min at slow_cold (run B) |
-| function (pgate, 6.4 µs) | 5 | 6 min at slow_cold (run B) |
-| wakeup (pgate, 6.8 µs) | 5 | 4.5 to 7 min |
-| model | 5 | about 6 min at tt |
+| pgate_poweron (pgate and gate netlist, 11.2 µs ramp) | 2 | about 6 min |
+| model | 5 | 5 min 53 s at slow_cold |
+| pgate_entry, pgate (pgate and gate netlist) | 2 each | 3 to 5 min |
+| wakeup (pgate, 6.8 µs) | 5 | 3 min 2 s at slow_cold |
+| function (pgate, 6.4 µs) | 5 | 2 min 51 s at slow_cold |
 | offset | 60 | under 1 min a sample |
 | noise, startup, azloop, bias, chain, core | 3 to 5 | seconds |
 | seq (RTL and gate netlist) | 1 | 16 s |
-| flow (stock OpenROAD flow) | 1 | 145 s (run C) |
+| flow (stock OpenROAD flow) | 1 | 76 s |
 
-Run A, the spec group alone, took 47 min 41 s of wall time, of which three slow_cold runs waited out 30-minute time-outs that this commit's shunt removes. The clean-clone CI run of commit 4135d3d, with an empty HOME, took 62 min 36 s and ended SIGNOFF PASS for the core and SIGNOFF FAIL for the macro, because three transfer runs met the 15-minute time-out that commit had set; this commit allows 60 minutes. Every other figure of that run matched runs A to C: function 441.3 mV at worst, power 230.3 µW, wakeup 0.0044% at worst, start_to_hold 1,851.5 ns at worst, sleep 0.224 µA, flow hold slack 0.107 ns, wake 0 errors at fast_hot, and the four planted faults caught (331 s). Each CI run prints its own wall time at its end.
+The wake runs are the longest, and signoff starts benches in the order of the spec rows, so the project's wake rows start late. Run D's wall time is given in the closing lines of its log. Each CI run prints its own wall time at its end. CI is over its 30-minute aim: the transistor-level wake, with the sequencer's kit cells and pgate in sixteen runs, costs about as much as every other bench together.
 
 ## 6 Files
 

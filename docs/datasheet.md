@@ -8,8 +8,8 @@ giraz is a duty-cycled differential sense amplifier for the low-side shunt of a 
 - Hybrid offset cancellation: input offset storage on stage 1, output offset storage with correlated double sampling after stage 3
 - Residual offset within ±280 µV (mean ± 3σ) from -40 to 105 °C, before trim
 - Input-referred noise 58 µV rms at most per sample at 105 °C (estimate)
-- Held output valid 1.8 µs after START, from power-down
-- 230 µW while converting, 0.65 µW average at 1 kS/s (model, tt)
+- Held output valid 1.85 µs after the clock edge that samples START, from power-down
+- 231 µW while converting, 0.49 µW average at 1 kS/s (model, tt)
 - One supply of 1.08 to 1.32 V, -40 to 105 °C
 - Synchronous sequencer on a free-running 10 MHz clock, power-gated while asleep: its kit cells sit on an internal supply behind a PMOS header, and an always-on transistor-level block (pgate) keeps the sleep state, passes the clock and isolates the outputs
 - Analog core of 8,320 µm², drawn and extracted
@@ -38,7 +38,7 @@ The macro has the pins below.
 | VCLAMP | analog in | 0.95 V | clamp level from the system |
 | OUTP, OUTN | analog out | 0.32 to 0.66 V each | held output, ±240 mV differential at full scale |
 | CLK | digital in | 10 MHz | sequencer clock, free-running |
-| RST_N | digital in | active low | asynchronous reset: the macro goes asleep at once and stays asleep after release until a START |
+| RST_N | digital in | active low | asynchronous reset: the macro goes asleep at once and stays asleep after release until a START; must be low while VDD rises |
 | START | digital in | synchronous to CLK | requests one conversion, sampled at the falling CLK edge; ignored while one runs |
 | KEEP | digital in | synchronous to CLK | keeps the macro awake after a conversion |
 | TRK | digital out | | high while the output tracks, the ADC's acquire signal |
@@ -61,7 +61,8 @@ The macro is specified under the conditions below.
 | differential input for the specified gain and linearity | -15 | | 15 | mV |
 | source resistance a side | | 200 | | Ω |
 | ADC load a side, connected from TRK rising until read | | 2 | | pF |
-| CLK frequency | | 10 | | MHz |
+| CLK frequency | | 10 | 10 | MHz |
+| RST_N low after VDD is within its range, at power-on | 0.5 | | | µs |
 
 ## 6 Electrical characteristics
 
@@ -93,25 +94,27 @@ The electrical characteristics are given below. VCLAMP is 0.95 V, the source is 
 | residual offset, mean magnitude + 3σ | tt, 100 mismatch samples, 105 °C | | | 295 | µV | extracted, O |
 | input-referred noise of one sample | tt, slow_hot and fast_hot at 105 °C; estimate from .noise plus kT/C | 55.0 | 56.6 | 58.0 | µV rms | extracted, S |
 | input-referred noise of one sample | five corners at their own temperature; estimate | 41.2 | 49.4 | 59.1 | µV rms | model, S |
-| active power, clamp release to hold | every block awake | 135.3 | 229.8 | 410.1 | µW | extracted, S |
+| active power, clamp release to hold | every block awake | 135.5 | 231.5 | 419.9 | µW | extracted, D |
 | sleep current, whole macro | fast_hot, asleep with CLK running | | | 0.224 | µA | extracted, pgate and sequencer at transistor level, A |
 | sleep current, analog blocks | fast_hot | | | 0.141 | µA | extracted, A |
 | sleep current, pgate with header and clamp | fast_hot, CLK running | | | 0.083 | µA | schematic, A |
 | sleep current, sequencer domain behind the header | fast_hot | | | 0.0002 | µA | kit cells at transistor level, A |
-| wake edge to VALID | START sampled asleep, every corner | 1,850.9 | 1,851.1 | 1,851.5 | ns | A, B |
+| wake edge to VALID | START sampled asleep, every corner | 1,850.9 | 1,851.1 | 1,851.5 | ns | D |
 | wake edge to PD falling | every corner | 0.25 | 0.37 | 0.63 | ns | A, B |
-| sequencer domain power-up, wake edge to domain running | fast_hot; slow_cold not simulated (stall, section 11) | | 100.4 | | ns | B |
-| VDD_SEQ droop at a domain clock edge | fast_hot | | 3.45 | | % of VDD | B |
-| average power at 1 kS/s | | 0.385 | 0.651 | 2.60 | µW | model, S |
-| wake-up error | first held output, read after VALID, against a later conversion | 0.0004 | 0.0006 | 0.0042 | % | extracted, A, B |
+| sequencer domain power-up, wake edge to domain running | slow_cold and fast_hot | | 101.2 | | ns | D |
+| reset release after VDD_SEQ reaches 95% of VDD | slow_cold and fast_hot, 10 MHz | 60.6 | | | ns | D |
+| CLK, START and KEEP pass delays into the domain | slow_cold and fast_hot, rising and falling | 0.133 | | 0.885 | ns | schematic, D |
+| VDD_SEQ droop at a domain clock edge | slow_cold and fast_hot | | | 3.43 | % of VDD | D |
+| average power at 1 kS/s | | 0.287 | 0.485 | 1.13 | µW | model, D |
+| wake-up error | first held output, read after VALID, against a later conversion, from power-on | 0.0009 | 0.0012 | 0.0067 | % | extracted, D |
 | bias start-up, within 1% of final | bias alone, after PD release or a 10 µs supply ramp | 181 | 186 | 263 | ns | schematic, S |
 | stage 1 phase margin in its auto-zero loop | bias and stages 1 and 2 | 98.5 | 99.1 | 99.9 | ° | schematic, S |
 | chain settling, last 100 ns before hold | core alone, driven by the sequence | 0.0004 | 0.0012 | 0.014 | % | extracted core, S (core) |
 | bias current change from 1.08 V to 1.32 V | each corner's process and temperature | 0.18 | 0.21 | 0.32 | % | schematic, S |
 | held output droop over the read window | 1 µs after PD | | 0.1 | 0.3 | µV | extracted, S |
-| model gain error against the transistors | two conversions at ±10 mV | 0.035 | 0.035 | 0.126 | % | model and extracted, S |
+| model gain error against the transistors | two conversions at ±10 mV | 0.0005 | 0.0005 | 0.22 | % | model and extracted, D |
 
-The sleep current at fast_hot is 0.224 µA against the specification's 1 µA: the sequencer's kit cells, which leaked 1.219 µA on VDD, sit behind pgate's header, and the domain then draws 0.2 nA. The transistor-level wake with its race cases was simulated at fast_hot only, because at slow_cold ngspice stalls at a falling clock edge in pgate's START sampler (docs/failures.md, entry 47); those rows stay pending. The offset at 105 °C misses the 250 µV stretch goal, which gates nothing. Every other figure meets its limit. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.67, 16.69, 14.79, 17.28 and 14.87 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.67, 16.68, 14.78, 17.27 and 14.85 V/V from the transistors.
+The sleep current at fast_hot is 0.224 µA against the specification's 1 µA: the sequencer's kit cells, which leaked 1.219 µA on VDD, sit behind pgate's header, and the domain then draws 0.2 nA. The transistor-level wake with its race cases, RST_N during the power-up and RST_N in cycle 14 runs at slow_cold and fast_hot, each START launched 0.2 ns and 5 ns after its clock edge (run D). The offset at 105 °C misses the 250 µV stretch goal, which gates nothing. Every other figure meets its limit. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.668, 16.681, 14.788, 17.231 and 14.861 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.668, 16.677, 14.777, 17.270 and 14.851 V/V from the transistors (run D).
 
 ## 7 Typical performance
 
@@ -170,6 +173,10 @@ A conversion is counted in CLK cycles from the edge that samples START. From asl
 
 The ADC's 2 pF per side must stay connected to OUTP and OUTN from TRK rising until its result is read, because the held charge is shared between C_H (1 pF) and that load. TRK is the ADC's acquire signal, and the result must be read while VALID is high, a window of 1.1 µs that ends 1 µs after PD. A START sampled at the edges of cycles 1 to 19 is ignored. A START in the read window begins the next conversion, so one conversion can follow another every 20 cycles (2 µs, 500 kS/s). With KEEP high the macro stays awake after cycle 19, and KEEP falling with no START pending asserts PD. RST_N low at any time opens every switch, holds the output and asserts PD.
 
+At power-on RST_N must be held low until VDD is within its range. pgate's sleep latch has no power-on state of its own, and with RST_N high during a 10 µs ramp at slow_cold the macro came up awake without a START and drove the phase drivers from a domain that had never been reset (docs/failures.md, entry 52). With RST_N low the macro comes up asleep at every corner tried (slow_cold and fast_hot, row pgate_poweron).
+
+pgate releases the sequencer's reset one CLK period after the wake edge and does not sense VDD_SEQ. At slow_cold VDD_SEQ needs about 41 ns from the wake edge to reach 95% of VDD, so the release holds for a CLK period above about 45 ns. At 10 MHz the margin is about 60 ns (row wake_release). The conversion's timing sets the upper CLK limit of 10 MHz, because the bias and the auto-zero are given nine cycles to settle.
+
 ## 9 Sequencer
 
 The sequencer is rtl/giraz_seq.sv, a counter with registered phase outputs and a registered SLEEP request, on the internal supply VDD_SEQ. It has no clock gate: pgate passes CLK only while the macro is awake, holds the domain in reset while asleep, and releases it one falling edge after the wake; the sequencer then leaves reset at the step that the power-up took. Yosys maps it to 83 kit cells at the typical library, plus one tie cell. The Icarus benches model the power switch by forcing every flop unknown while asleep. Its verification is given below.
@@ -180,8 +187,8 @@ The sequencer is rtl/giraz_seq.sv, a counter with registered phase outputs and a
 | reset test, outputs unknown after RST_N falls, RTL and gate netlist | 0 in about 1.06 million sampled outputs each | S (seq) |
 | directed cases of the design review | 0 failed checks | S (seqcases) |
 | stock OpenROAD flow, routing, antenna, slew, capacitance and fanout violations | 0 | S (flow) |
-| worst setup slack, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries, 5% derate, pgate's clock pass as source latency (0.25 to 0.70 ns) | 8.601 ns (slow), 9.009 ns (fast) | C |
-| worst hold slack, same corners and derate | 0.366 ns (slow), 0.107 ns (fast) | C |
+| worst setup slack, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries, 5% derate, pgate's clock pass as source latency (0.12 to 0.90 ns, measured 0.133 to 0.885 ns by pgate's bench) | 8.398 ns | D (flow) |
+| worst hold slack, same corners and derate | 0.048 ns (fast) | D (flow) |
 
 The routed block holds 101 cells without fill in a 103.9 × 103.9 µm die (1,557 µm² of cells, 35% of the core). Its setup figure is set by the 10 ns bound on RST_N to the synchroniser, and the register paths keep about 49 ns.
 
@@ -199,7 +206,7 @@ The drawn core (layout/plot_core.py).
 
 ## 11 Verification
 
-Each figure of this datasheet names one of the runs below. Run S is `make test` of the release before the power-gated sequencer (commit 876af03); its figures stand where neither the analog circuits nor their benches have changed since, and run A reproduced those it covers. Runs A, B and C were made on 2026-12-22 for the power-gated sequencer. Runs T, O and P were made for the earlier release.
+Each figure of this datasheet names one of the runs below. Run D reproduced the figures of runs S and A that it covers (span, gain, linearity, offset, noise, sleep, start-up, stability, bias and core figures) to the digits printed here; rows whose figures moved name D. Run S is `make test` of the release before the power-gated sequencer (commit 876af03); its figures stand where neither the analog circuits nor their benches have changed since, and run A reproduced those it covers. Runs A, B and C were made on 2026-12-22 for the power-gated sequencer. Runs T, O and P were made for the earlier release.
 
 | run | command | what it simulates |
 |---|---|---|
@@ -207,8 +214,9 @@ Each figure of this datasheet names one of the runs below. Run S is `make test` 
 | T | `make sweep-transfer` | the transfer bench at tt, ss and ff, -40, 25 and 105 °C, 1.08 and 1.32 V |
 | O | `make sweep-offset` | the offset bench at 100 mismatch samples at -40 and 105 °C |
 | P | `signoff sim signoff/giraz.toml sleep --corner tt` | the sleep bench at tt, before the power-gated sequencer |
-| A | `signoff run signoff/giraz.toml --only spec` on commit 5ba6dec, whose circuits are this commit's | every spec row; slow_cold of function, transfer and wakeup stalled there, and the model bench found no scipy on PATH |
-| B | ngspice on the decks that run A wrote, with this commit's bench options | function, transfer and wakeup at slow_cold; the wake deck at fast_hot, both launches |
-| C | `sh flow/run.sh` of this commit | the sequencer through the stock flow |
+| A | `signoff run signoff/giraz.toml --only spec` on commit 5ba6dec, before pgate's reset order and the decks' start from zero | every spec row; slow_cold of function, transfer and wakeup stalled there, and the model bench found no scipy on PATH |
+| B | ngspice on the decks that run A wrote, with that commit's bench options | function, transfer and wakeup at slow_cold; the wake deck at fast_hot, both launches |
+| C | `sh flow/run.sh` of commit 5ba6dec's successor | the sequencer through the stock flow, before the constraints took pgate's measured passes |
+| D | `bash .ci/run` on a clean clone of commit bf64ba7 with an empty HOME (2026-12-23) | every row of both configurations, the wake in four scenarios, pgate's own benches, the input-range rows and the planted faults; every deck with pgate starts from zero with clock edges in segments |
 
 In run S, `signoff run` ends SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, because the sleep current at fast_hot stands in signoff/pending. Four planted faults are caught in the same run: the bias start-up kick left out (startup fails), stage 2's loads drawn at the degeneration's length (function_tt fails, and the model bench gives 8.01 V/V against 8.01 V/V from the transistors, against 15.67 V/V without the fault), the clamp capacitors wired without the stage 3 crossing (the core's LVS fails), and AZC released before AZ1 (the sequencer's reference-model bench fails). Not simulated: the bias, drivers, input switches and follower as drawn layout, the sequencer's routed parasitics in the sleep bench, and linearity in the model.
