@@ -39,7 +39,7 @@ The ADC's 2 pF per side must stay connected to OUTP and OUTN from TRK rising unt
 
 ## 3 Results
 
-The figures below come from run D, the clean-clone CI run (`bash .ci/run`, empty HOME, ../shared beside it) of commit bf64ba7 on 2026-12-23, unless the last column names another. This commit changed only the wake deck's stop times and the documents after it. Run C is `sh flow/run.sh`, and the core rows (signoff/core.toml) are run D's. In every whole-macro bench the core (C_IN, stages 1 to 3 and the clamp) is the netlist extracted from its drawn layout, and the bias, drivers, input switches, follower and pgate are schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The function, transfer, wakeup and model decks run pgate at transistor level and the sequencer in d_cosim under Icarus; the sleep, wake, pgate and model logic decks run pgate with the sequencer's gate netlist in the kit's standard cells at transistor level. Every deck with pgate starts from zero, as at power-on with RST_N low, and draws its clock edges in five segments (docs/failures.md, entries 48 and 49).
+The figures below come from run D, the clean-clone CI run (`bash .ci/run`, empty HOME, ../shared beside it) of commit bf64ba7 on 2026-12-23, unless the last column names another. This commit changed only the documents after it. Run C is `sh flow/run.sh`, and the core rows (signoff/core.toml) are run D's. In every whole-macro bench the core (C_IN, stages 1 to 3 and the clamp) is the netlist extracted from its drawn layout, and the bias, drivers, input switches, follower and pgate are schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The function, transfer, wakeup and model decks run pgate at transistor level and the sequencer in d_cosim under Icarus; the sleep, wake, pgate and model logic decks run pgate with the sequencer's gate netlist in the kit's standard cells at transistor level. Every deck with pgate starts from zero, as at power-on with RST_N low, and draws its clock edges in five segments (docs/failures.md, entries 48 and 49).
 
 | row | limit | result | corners | run | status |
 |---|---|---|---|---|---|
@@ -142,7 +142,7 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 | seq (RTL and gate netlist) | 1 | 16 s |
 | flow (stock OpenROAD flow) | 1 | 76 s |
 
-The wake runs are the longest, and signoff starts benches in the order of the spec rows, so the project's wake rows start late. Run D's wall time is given in the closing lines of its log. Each CI run prints its own wall time at its end. CI is over its 30-minute aim: the transistor-level wake, with the sequencer's kit cells and pgate in sixteen runs, costs about as much as every other bench together.
+The wake runs are the longest, and signoff starts benches in the order of the spec rows, so the project's wake rows start late. Run D took 62 min 48 s of wall time (3,768 s, 345 CPU-minutes), of which the spec group took 59 min, and ended SIGNOFF PASS for both configurations. Each CI run prints its own wall time at its end. CI is over its 30-minute aim: the transistor-level wake, with the sequencer's kit cells and pgate in sixteen runs, costs about as much as every other bench together.
 
 ## 6 Files
 
