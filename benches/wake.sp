@@ -19,7 +19,8 @@
 * Rising CLK edges lie at 50 + 100k ns, and every request is launched {launch} ns
 * after one. Each START is one cycle long. Every scenario starts from power-on
 * with RST_N low and holds only its own cases, so that one run stays near
-* 10 minutes at fast_hot.
+* 10 minutes. A run ends once the last conversion has opened SIG, except in
+* scenario 3, which goes on to the sleep entry.
 *   1  A wakes the macro at 300 ns and converts. B comes in the cycle in which
 *      SLEEP rises at the end of A's read window, so the domain stays powered
 *      and converts again.
@@ -53,7 +54,7 @@ VSTA  START 0 pwl(0 0
 +                 {t_a}  0 {t_a  + 1n} {vdd} {t_a  + 100n} {vdd} {t_a  + 101n} 0
 +                 {t_b}  0 {t_b  + 1n} {vdd} {t_b  + 100n} {vdd} {t_b  + 101n} 0)
 VKEEP KEEP  0 0
-.csparam tstop = 5.5u
+.csparam tstop = 5.3u
 
 .elseif (scenario == 2)
 VRST  RST_N 0 pwl(0 0 {150n + launch*1n} 0 {151n + launch*1n} {vdd})
@@ -62,7 +63,7 @@ VSTA  START 0 pwl(0 0
 +                 {t_c}  0 {t_c  + 1n} {vdd} {t_c  + 100n} {vdd} {t_c  + 101n} 0
 +                 {t_c2} 0 {t_c2 + 1n} {vdd} {t_c2 + 100n} {vdd} {t_c2 + 101n} 0)
 VKEEP KEEP  0 pwl(0 0 {t_k1} 0 {t_k1 + 1n} {vdd} {t_k0} {vdd} {t_k0 + 1n} 0)
-.csparam tstop = 5.5u
+.csparam tstop = 5.4u
 
 .elseif (scenario == 3)
 * RST_N falls 1 ns after the first rising edge of the power-up, once START has fallen
@@ -85,8 +86,11 @@ VSTA  START 0 pwl(0 0
 +                 {t_a}  0 {t_a  + 1n} {vdd} {t_a  + 100n} {vdd} {t_a  + 101n} 0
 +                 {t_m2} 0 {t_m2 + 1n} {vdd} {t_m2 + 100n} {vdd} {t_m2 + 101n} 0)
 VKEEP KEEP  0 0
-.csparam tstop = 5.3u
+.csparam tstop = 4.2u
 .endif
+
+* The scenario's number goes to the log. signoff also needs {scenario} written
+* in braces outside a .param line, which the .if test above is not.
 .csparam scenario = {scenario}
 
 .include benches/clock.inc

@@ -39,7 +39,7 @@ The ADC's 2 pF per side must stay connected to OUTP and OUTN from TRK rising unt
 
 ## 3 Results
 
-The figures below come from run D, the clean-clone CI run (`bash .ci/run`, empty HOME, ../shared beside it) of commit bf64ba7 on 2026-12-23, unless the last column names another. This commit changed only the documents after it. Run C is `sh flow/run.sh`, and the core rows (signoff/core.toml) are run D's. In every whole-macro bench the core (C_IN, stages 1 to 3 and the clamp) is the netlist extracted from its drawn layout, and the bias, drivers, input switches, follower and pgate are schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The function, transfer, wakeup and model decks run pgate at transistor level and the sequencer in d_cosim under Icarus; the sleep, wake, pgate and model logic decks run pgate with the sequencer's gate netlist in the kit's standard cells at transistor level. Every deck with pgate starts from zero, as at power-on with RST_N low, and draws its clock edges in five segments (docs/failures.md, entries 48 and 49).
+The figures below come from run D, the clean-clone CI run (`bash .ci/run`, empty HOME, ../shared beside it) of commit bf64ba7 on 2026-12-23, unless the last column names another. This commit changed only the documents and the wake scenarios' stop times after it (5.3, 5.4 and 4.2 µs for scenarios 1, 2 and 4, in place of 5.5, 5.5 and 5.3 µs); all 16 wake runs of the shortened deck gave 0 errors at slow_cold and fast_hot (`signoff sim` of each), and no whole CI run has been made of it. Run C is `sh flow/run.sh`, and the core rows (signoff/core.toml) are run D's. In every whole-macro bench the core (C_IN, stages 1 to 3 and the clamp) is the netlist extracted from its drawn layout, and the bias, drivers, input switches, follower and pgate are schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The function, transfer, wakeup and model decks run pgate at transistor level and the sequencer in d_cosim under Icarus; the sleep, wake, pgate and model logic decks run pgate with the sequencer's gate netlist in the kit's standard cells at transistor level. Every deck with pgate starts from zero, as at power-on with RST_N low, and draws its clock edges in five segments (docs/failures.md, entries 48 and 49).
 
 | row | limit | result | corners | run | status |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 
 | bench | runs | wall time of one run |
 |---|---|---|
-| wake (pgate and gate netlist, four scenarios of 3.9 to 5.5 µs) | 16 | 10 to 15 min at slow_cold |
+| wake (pgate and gate netlist, four scenarios of 3.9 to 5.4 µs) | 16 | 7.5 to 11.5 min at slow_cold, 6 to 9 min at fast_hot |
 | transfer (pgate, 15.0 µs) | 7 | 7 min 14 s at slow_cold |
 | sleep (pgate and gate netlist) | 1 | about 10 min |
 | pgate_poweron (pgate and gate netlist, 11.2 µs ramp) | 2 | about 6 min |
