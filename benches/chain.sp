@@ -16,25 +16,25 @@ VPDB  PD_B       0 {vdd}
 VCL   VCLAMP     0 {vclamp}
 VAZC  AZC        0 {vdd}
 VAZCB AZC_B      0 0
-VAZO  AZ1_OPEN   0 0
-VAZOB AZ1_B_OPEN 0 {vdd}
-VAZS  AZ1_SHUT   0 {vdd}
-VAZSB AZ1_B_SHUT 0 0
+VAZ   AZ1        0 {vdd}
+VAZB  AZ1_B      0 0
 XB    VDD 0 PD PD_B NB PB bias
 
-* ---- auto-zero replica ------------------------------------------------------
-* A second stage 1 with AZ1 closed gives the gate common mode that the chain's own
-* auto-zero would store on C_IN.
-XR    VDD 0 GRP GRN DRP DRN NB AZ1_SHUT AZ1_B_SHUT PD_B stage1
-
 * ---- gate drive -------------------------------------------------------------
-* VDIF is half the differential gate voltage, 0.86 times half the shunt voltage
+* Stage 1 auto-zeroes itself, as in the core: its switches first close with the
+* gates left on 1 TOhm, and the operating point stores each gate's level, with
+* stage 1's own offset in it. The switches then open and the gates are driven at
+* the stored levels (VCM, VOS) plus VDIF, half the differential gate voltage,
+* which is 0.86 times half the shunt voltage.
 VCM   CM    0  0.6
-VDIF  GP    CM 0
-EGN   GN    CM GP CM -1
+VOS   CMO   CM 0
+VDIF  GPD   CMO 0
+EGN   GNR   CM GPD CM -1
+RGP   GPD   GP 1e12
+RGN   GNR   GN 1e12
 
 * ---- chain, loaded as in the core -------------------------------------------
-X1    VDD 0 GP  GN  D1P D1N NB AZ1_OPEN AZ1_B_OPEN PD_B stage1
+X1    VDD 0 GP  GN  D1P D1N NB AZ1 AZ1_B PD_B stage1
 X2    VDD 0 D1P D1N D2P D2N NB PD_B stage2
 X3    VDD 0 D2P D2N D3P D3N NB PB PD_B stage3
 X4    D3P D3N XP XN VCLAMP AZC AZC_B VDD clamp
@@ -50,11 +50,18 @@ CXN   XN    0 80f
 .control
 set num_threads=1
 
-* ---- gate common mode from the replica --------------------------------------
+* ---- auto-zero: switches closed, gates free ---------------------------------
 op
-let vcm_az = v(drp)
+let vdd_level = v(vdd)
+let vcm_az = (v(gp) + v(gn)) / 2
+let vos_az = (v(gp) - v(gn)) / 2
 echo "vcm_az = $&vcm_az"
 alter vcm dc = $&vcm_az
+alter vos dc = $&vos_az
+alter vaz dc = 0
+alter vazb dc = $&vdd_level
+alter rgp = 1m
+alter rgn = 1m
 
 * ---- seven points, -15 to +15 mV at the shunt -------------------------------
 save v(vdd) v(gp) v(gn) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)
@@ -119,6 +126,16 @@ foreach stage 1 2 3 4
     echo "inl_pct = $&deviation"
   end
 end
+
+* ---- differentials at zero input --------------------------------------------
+* What each stage carries into the next once stage 1 is auto-zeroed: stage 1's
+* residue at D1, with stage 2's offset at D2, with stage 3's at D3.
+let off_mv = 1000 * out1[3]
+echo "d1_off_mv = $&off_mv"
+let off_mv = 1000 * out2[3]
+echo "d2_off_mv = $&off_mv"
+let off_mv = 1000 * out3[3]
+echo "d3_off_mv = $&off_mv"
 
 * ---- load drops at zero input -----------------------------------------------
 let drop = v(vdd) - (v(d1p) + v(d1n)) / 2
