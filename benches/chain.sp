@@ -28,15 +28,32 @@ XB    VDD 0 PD PD_B NB PB bias
 * which is 0.86 times half the shunt voltage.
 VCM   CM    0  0.6
 VOS   CMO   CM 0
-VDIF  GPD   CMO 0
+VDIF  GPD   CMO 0 ac 1
 EGN   GNR   CM GPD CM -1
 RGP   GPD   GP 1e12
 RGN   GNR   GN 1e12
 
+* ---- stage 3 gate drive -----------------------------------------------------
+* Stage 3 stores its input offset the same way: the operating point with AZ1
+* closed leaves each gate at its D3, and afterwards each gate follows its D2
+* through the divider of its capacitor, K3, which is measured at 1 MHz with the
+* switches open. The 1 GOhm used for that measurement would shift a gate by the
+* switch's leakage at DC, so the sweep drives the gates through 1 mOhm. RG3P and
+* RG3N reach the gates by their flattened names, which ngspice connects like any
+* other node.
+VD2RP D2RP  0 0
+VD2RN D2RN  0 0
+VG3SP G3SP  0 0
+VG3SN G3SN  0 0
+EG3P  G3DP  G3SP D2P D2RP 0
+EG3N  G3DN  G3SN D2N D2RN 0
+RG3P  G3DP  x3.g3p 1e12
+RG3N  G3DN  x3.g3n 1e12
+
 * ---- chain, loaded as in the core -------------------------------------------
 X1    VDD 0 GP  GN  D1P D1N NB AZ1 AZ1_B PD_B stage1
 X2    VDD 0 D1P D1N D2P D2N NB PD_B stage2
-X3    VDD 0 D2P D2N D3P D3N NB PB PD_B stage3
+X3    VDD 0 D2P D2N D3P D3N NB PB PD_B AZ1 AZ1_B stage3
 X4    D3P D3N XP XN VCLAMP AZC AZC_B VDD clamp
 CW1P  D1P   0 8f
 CW1N  D1N   0 8f
@@ -58,10 +75,29 @@ let vos_az = (v(gp) - v(gn)) / 2
 echo "vcm_az = $&vcm_az"
 alter vcm dc = $&vcm_az
 alter vos dc = $&vos_az
+let g3p_az = v(x3.g3p)
+let g3n_az = v(x3.g3n)
+let d2p_az = v(d2p)
+let d2n_az = v(d2n)
+alter vg3sp dc = $&g3p_az
+alter vg3sn dc = $&g3n_az
+alter vd2rp dc = $&d2p_az
+alter vd2rn dc = $&d2n_az
 alter vaz dc = 0
 alter vazb dc = $&vdd_level
 alter rgp = 1m
 alter rgn = 1m
+alter rg3p = 1e9
+alter rg3n = 1e9
+
+* ---- stage 3 divider --------------------------------------------------------
+ac lin 1 1meg 1meg
+let k3 = mag((v(x3.g3p) - v(x3.g3n)) / (v(d2p) - v(d2n)))
+echo "k3 = $&k3"
+alter eg3p gain = $&k3
+alter eg3n gain = $&k3
+alter rg3p = 1m
+alter rg3n = 1m
 
 * ---- seven points, -15 to +15 mV at the shunt -------------------------------
 save v(vdd) v(gp) v(gn) v(d1p) v(d1n) v(d2p) v(d2n) v(d3p) v(d3n)

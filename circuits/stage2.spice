@@ -5,17 +5,18 @@
 .subckt stage2 VDD VSS D1P D1N D2P D2N NB PD_B
 
 * ---- input pair --------------------------------------------------------------
-* narrow, for a V_GS that keeps its own V_DS at full scale at fast_hot
-XM2P D2P D1P S2P VSS sg13_lv_nmos w=6u  l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-XM2N D2N D1N S2N VSS sg13_lv_nmos w=6u  l=1u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+* Wide enough for the tails' V_DS at slow_hot, narrow enough for the pair's own
+* V_DS at full scale at fast_hot. At 6 um the tails kept 20 mV at slow_hot.
+XM2P D2P D1P S2P VSS sg13_lv_nmos w=9u  l=1u ng=2 as=3.06p ad=1.71p ps=19.4u pd=9.76u
+XM2N D2N D1N S2N VSS sg13_lv_nmos w=9u  l=1u ng=2 as=3.06p ad=1.71p ps=19.4u pd=9.76u
 
 * ---- degeneration -------------------------------------------------------------
-* 19.4 kOhm between sources, gain near 1.98
-XRS  S2P S2N VSS rppd w=0.5u l=37.9u
+* 18.6 kOhm between sources, gain near 2.11, which makes up for stage 3's
+* input divider
+XRS  S2P S2N VSS rppd w=0.5u l=36.3u
 
 * ---- loads -------------------------------------------------------------------
-* 38.7 kOhm, a 0.34 V drop at tt, which lifts stage 3's sources for its headroom
-* at fast_hot
+* 38.7 kOhm, a 0.34 V drop at tt
 XRLP VDD D2P VSS rppd w=0.5u l=75.9u
 XRLN VDD D2N VSS rppd w=0.5u l=75.9u
 
