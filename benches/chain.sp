@@ -38,22 +38,26 @@ RGN   GNR   GN 1e12
 * closed leaves each gate at its D3, and afterwards each gate follows its D2
 * through the divider of its capacitor, K3, which is measured at 1 MHz with the
 * switches open. The 1 GOhm used for that measurement would shift a gate by the
-* switch's leakage at DC, so the sweep drives the gates through 1 mOhm. RG3P and
-* RG3N reach the gates by their flattened names, which ngspice connects like any
-* other node.
+* switch's leakage at DC, so the sweep drives the gates through 1 mOhm.
 VD2RP D2RP  0 0
 VD2RN D2RN  0 0
 VG3SP G3SP  0 0
 VG3SN G3SN  0 0
 EG3P  G3DP  G3SP D2P D2RP 0
 EG3N  G3DN  G3SN D2N D2RN 0
-RG3P  G3DP  x3.g3p 1e12
-RG3N  G3DN  x3.g3n 1e12
+RG3P  G3DP  G3P 1e12
+RG3N  G3DN  G3N 1e12
 
-* ---- chain, loaded as in the core -------------------------------------------
+* ---- chain, with stage 3's offset storage and loads as in the core ----------
 X1    VDD 0 GP  GN  D1P D1N NB AZ1 AZ1_B PD_B stage1
 X2    VDD 0 D1P D1N D2P D2N NB PD_B stage2
-X3    VDD 0 D2P D2N D3P D3N NB PB PD_B AZ1 AZ1_B stage3
+X3    VDD 0 G3P G3N D3P D3N NB PB PD_B stage3
+XC3P  G3P   D2P cap_cmim w=14.14u l=14.14u
+XC3N  G3N   D2N cap_cmim w=14.14u l=14.14u
+XS3P  G3P   AZ1_B D3P D3P sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS3N  G3N   AZ1_B D3N D3N sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD3P  G3P   AZ1   G3P D3P sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XD3N  G3N   AZ1   G3N D3N sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 X4    D3P D3N XP XN VCLAMP AZC AZC_B VDD clamp
 CW1P  D1P   0 8f
 CW1N  D1N   0 8f
@@ -75,8 +79,8 @@ let vos_az = (v(gp) - v(gn)) / 2
 echo "vcm_az = $&vcm_az"
 alter vcm dc = $&vcm_az
 alter vos dc = $&vos_az
-let g3p_az = v(x3.g3p)
-let g3n_az = v(x3.g3n)
+let g3p_az = v(g3p)
+let g3n_az = v(g3n)
 let d2p_az = v(d2p)
 let d2n_az = v(d2n)
 alter vg3sp dc = $&g3p_az
@@ -92,7 +96,7 @@ alter rg3n = 1e9
 
 * ---- stage 3 divider --------------------------------------------------------
 ac lin 1 1meg 1meg
-let k3 = mag((v(x3.g3p) - v(x3.g3n)) / (v(d2p) - v(d2n)))
+let k3 = mag((v(g3p) - v(g3n)) / (v(d2p) - v(d2n)))
 echo "k3 = $&k3"
 alter eg3p gain = $&k3
 alter eg3n gain = $&k3

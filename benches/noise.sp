@@ -33,6 +33,8 @@ VSN   SRCN    0 0
 * leaves it floating above 1 kHz, without adding noise.
 LGP   xdut.xc.gp xdut.xc.d1p 1G
 LGN   xdut.xc.gn xdut.xc.d1n 1G
+LG3P  xdut.xc.g3p xdut.xc.d3p 1G
+LG3N  xdut.xc.g3n xdut.xc.d3n 1G
 LXP   xdut.xp    VCLAMP      1G
 LXN   xdut.xn    VCLAMP      1G
 * An operating point leaves the bootstrap capacitors uncharged, so the hold

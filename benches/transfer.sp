@@ -50,7 +50,7 @@ VSP   SRCP  SRCN pwl(0 -15m
 
 .control
 set num_threads=1
-save OUTP OUTN VALID INN
+save OUTP OUTN VALID INN xdut.azc xdut.xc.d2p xdut.xc.d2n xdut.xc.d3p xdut.xc.d3n
 
 * Between clock edges the circuit only settles, so the step may grow to 10 ns
 * there. Against a 2 ns limit no held output moved by more than 1 uV at tt or
@@ -107,6 +107,20 @@ meas tran held6 find vout at=$&t_read
 let held_mv = held6*1000
 echo "in_6_mv = 15"
 echo "out_6_mv = $&held_mv"
+
+* ---- offsets carried at the end of the first auto-zero ------------------------------
+* D2 holds stage 2's offset and stage 1's residue, D3 what stage 3's offset
+* storage leaves, each read 2 ns before AZC opens.
+meas tran t_azc when v(xdut.azc)=0.5 fall=1 td=200n
+let t_az = t_azc - 2n
+let d2 = v(xdut.xc.d2p) - v(xdut.xc.d2n)
+let d3 = v(xdut.xc.d3p) - v(xdut.xc.d3n)
+meas tran d2_az find d2 at=$&t_az
+meas tran d3_az find d3 at=$&t_az
+let offset_mv = d2_az*1000
+echo "d2_az_mv = $&offset_mv"
+let offset_mv = d3_az*1000
+echo "d3_az_mv = $&offset_mv"
 
 * ---- input common mode ---------------------------------------------------------------
 meas tran inn_level avg v(INN) from=300n to=14.9u

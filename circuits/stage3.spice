@@ -1,8 +1,8 @@
 * ============================================================================
-* stage3.spice: degenerated pair with offset storage and PMOS bleed
+* stage3.spice: degenerated pair with PMOS bleed, drives the clamp
 * ============================================================================
 
-.subckt stage3 VDD VSS D2P D2N D3P D3N NB PB PD_B AZ1 AZ1_B
+.subckt stage3 VDD VSS G3P G3N D3P D3N NB PB PD_B
 
 * ---- input pair --------------------------------------------------------------
 * Short and narrow for V_GS - V_DSAT, which sets this stage's V_DS at full scale
@@ -34,18 +34,5 @@ XMTP S3P NB  T3P VSS sg13_lv_nmos w=6u l=2u    ng=3 as=1.44p ad=1.44p ps=9.44u  
 XMTN S3N NB  T3N VSS sg13_lv_nmos w=6u l=2u    ng=3 as=1.44p ad=1.44p ps=9.44u  pd=9.44u
 XMFP T3P PD_B VSS VSS sg13_lv_nmos w=3u l=0.13u     as=1.02p ad=1.02p ps=6.68u  pd=6.68u
 XMFN T3N PD_B VSS VSS sg13_lv_nmos w=3u l=0.13u     as=1.02p ad=1.02p ps=6.68u  pd=6.68u
-
-* ---- input offset storage ------------------------------------------------------
-* AZ1 ties each gate to its own drain, so the capacitors store stage 2's offset
-* with stage 3's, and only A3/(1+A3) of stage 3's own remains at D3. The gates
-* then sit at D3's level, which takes drop2 - drop3 off the pair's V_DS.
-* 0.3 pF a side, top plate on the gate, divider near 0.94
-XC3P G3P  D2P   cap_cmim w=14.14u l=14.14u
-XC3N G3N  D2N   cap_cmim w=14.14u l=14.14u
-* switches as in stage 1, each n-well tied to its own side's D3
-XS3P G3P  AZ1_B D3P D3P sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS3N G3N  AZ1_B D3N D3N sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD3P G3P  AZ1   G3P D3P sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XD3N G3N  AZ1   G3N D3N sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends stage3

@@ -31,6 +31,8 @@ VSN   SRCN    0 0
 * bootstrap capacitors have no charge in an operating point.
 LGP   xdut.xc.gp    xdut.xc.d1p 1e15
 LGN   xdut.xc.gn    xdut.xc.d1n 1e15
+LG3P  xdut.xc.g3p   xdut.xc.d3p 1e15
+LG3N  xdut.xc.g3n   xdut.xc.d3n 1e15
 LXP   xdut.xp       VCLAMP      1e15
 LXN   xdut.xn       VCLAMP      1e15
 LHP   xdut.xs.gatep GATEP       1e15
