@@ -7,9 +7,11 @@ START and KEEP that reaches the running domain, from the input at half VDD to
 its pass output at half VDD. Prints the least and greatest delay of each pass
 and edge, pass_min_ns, pass_max_ns and pass_edges."""
 
-import math
 import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves as wavefile  # noqa: E402
 
 SIGNALS = ["CLK", "START", "KEEP", "RST_N", "CLK_SEQ", "START_SEQ", "KEEP_SEQ",
            "VDD_SEQ", "RST_SEQ_N", "ENABLE"]
@@ -19,7 +21,7 @@ PASSES = [("clock", "CLK", "CLK_SEQ"), ("start", "START", "START_SEQ"), ("keep",
 MAX_DELAY = 5e-9
 
 
-class PassError(Exception):
+class PassError(wavefile.WaveError):
     pass
 
 
@@ -28,66 +30,10 @@ class PassError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_waves(path):
-    """wrdata columns: time and value for each signal, in SIGNALS order."""
-    times, columns = [], [[] for _ in SIGNALS]
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * len(SIGNALS):
-                raise PassError(f"{path}: {len(fields)} columns, expected {2 * len(SIGNALS)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise PassError(f"{path}: unreadable line: {line.strip()}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise PassError(f"{path}: value that is not finite: {line.strip()}")
-            times.append(values[0])
-            for index in range(len(SIGNALS)):
-                columns[index].append(values[2 * index + 1])
-    if len(times) < 2:
-        raise PassError(f"{path}: fewer than two points")
-    if any(b < a for a, b in zip(times, times[1:])):
-        raise PassError(f"{path}: time does not rise")
-    return Waves(times, dict(zip(SIGNALS, columns)))
+    return wavefile.read_waves(path, SIGNALS, PassError)
 
 
-class Waves:
-    def __init__(self, times, signals):
-        self.times = times
-        self.signals = signals
-
-    def at(self, name, time):
-        """Linear interpolation, clamped to the run."""
-        times, values = self.times, self.signals[name]
-        if time <= times[0]:
-            return values[0]
-        if time >= times[-1]:
-            return values[-1]
-        low, high = 0, len(times) - 1
-        while high - low > 1:
-            middle = (low + high) // 2
-            if times[middle] <= time:
-                low = middle
-            else:
-                high = middle
-        span = times[high] - times[low]
-        if span <= 0:
-            return values[high]
-        weight = (time - times[low]) / span
-        return values[low] + weight * (values[high] - values[low])
-
-    def crossings(self, name, level, rising):
-        times, values = self.times, self.signals[name]
-        found = []
-        for index in range(1, len(times)):
-            before, after = values[index - 1], values[index]
-            crossed = before < level <= after if rising else before > level >= after
-            if crossed:
-                weight = (level - before) / (after - before)
-                found.append(times[index - 1] + weight * (times[index] - times[index - 1]))
-        return found
+Waves = wavefile.Waves
 
 
 # ----------------------------------------------------------------------------
