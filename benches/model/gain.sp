@@ -10,10 +10,7 @@ model gain: two conversions of the whole macro with its sequencer
 .include @COSIM@
 
 * ---- clock, reset and requests -------------------------------------------------------
-* clock edges in five segments each, as benches/clock.inc
-VCLK  CLK   0 pwl(0 0 50n 0 50.2n {0.2*vdd} 50.4n {0.4*vdd} 50.6n {0.6*vdd}
-+                 50.8n {0.8*vdd} 51n {vdd} 100n {vdd} 100.2n {0.8*vdd} 100.4n {0.6*vdd}
-+                 100.6n {0.4*vdd} 100.8n {0.2*vdd} 101n 0 150n 0) r=50n
+.include @CLOCK@
 VRST  RST_N 0 pwl(0 0 120n 0 121n {vdd})
 VSTA  START 0 pwl(0 0 260n 0 261n {vdd} 360n {vdd} 361n 0
 +                 2460n 0 2461n {vdd} 2560n {vdd} 2561n 0)

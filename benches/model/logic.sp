@@ -15,10 +15,7 @@ model logic: pgate and the sequencer's gate netlist, asleep and then running
 * high, so the domain stays clocked through the averaging window after the
 * wake.
 VDD   VDD   0 {vdd}
-* clock edges in five segments each, as benches/clock.inc
-VCLK  CLK   0 pwl(0 0 50n 0 50.2n {0.2*vdd} 50.4n {0.4*vdd} 50.6n {0.6*vdd}
-+                 50.8n {0.8*vdd} 51n {vdd} 100n {vdd} 100.2n {0.8*vdd} 100.4n {0.6*vdd}
-+                 100.6n {0.4*vdd} 100.8n {0.2*vdd} 101n 0 150n 0) r=50n
+.include @CLOCK@
 VRST  RST_N 0 pwl(0 0 120n 0 121n {vdd})
 VSTA  START 0 pwl(0 0 @START_ON@ 0 @START_ON_EDGE@ {vdd} @START_OFF@ {vdd} @START_OFF_EDGE@ 0)
 VKEEP KEEP  0 {vdd}

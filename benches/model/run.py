@@ -31,6 +31,7 @@ FIT_BAND    = (10e3, 300e3)
 RATE        = 1e3        # S/s, the specification's average-power rate
 STDCELL     = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
                            "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+CLOCK       = os.path.join(ROOT, "benches", "clock.inc")
 
 
 class BenchError(Exception):
@@ -385,6 +386,7 @@ def run_logic(runner, common):
     cycle = 100e-9
     log = runner.simulate("logic", {
         **common, "STDCELL": runner.include(STDCELL), "GATES": runner.include(gates),
+        "CLOCK": runner.include(CLOCK),
         "SLEEP_FROM": seconds(2.5 * cycle), "SLEEP_TO": seconds(2.5 * cycle + 2 * cycle),
         "START_ON": seconds(4.5 * cycle + 11e-9), "START_ON_EDGE": seconds(4.5 * cycle + 12e-9),
         "START_OFF": seconds(5.5 * cycle + 11e-9), "START_OFF_EDGE": seconds(5.5 * cycle + 12e-9),
@@ -416,7 +418,7 @@ def run_gain(runner, common):
     log = runner.simulate("gain", {
         **common, "GIRAZ": runner.include(os.path.join(ROOT, "circuits", "giraz.spice")),
         "FIXTURE": runner.include(os.path.join(ROOT, "benches", "fixture.inc")),
-        "COSIM": runner.include(path),
+        "COSIM": runner.include(path), "CLOCK": runner.include(CLOCK),
         "AMPLITUDE": AMPLITUDE})
     figures = read_figures(log, ["held_lo", "held_hi"])
     return (figures["held_hi"] - figures["held_lo"]) / (2 * AMPLITUDE)
