@@ -12,8 +12,10 @@
 * in pgate's START sampler; second-order gear at the signoff reltol runs
 * through (docs/failures.md, entry 47). At slow_cold the run still stopped
 * 0.35 ns into a CLK edge until the clock's edges were drawn in segments
-* (benches/clock.inc, entry 48).
-.option maxord=2 trtol=2
+* (benches/clock.inc, entry 48). With those edges the run needs no trtol of
+* its own, and ngspice's default of 7 takes about a quarter fewer time points
+* than the 2 of earlier decks, with the same figures at slow_cold.
+.option maxord=2
 
 * ---- requests ------------------------------------------------------------------------------
 * Rising CLK edges lie at 50 + 100k ns, and every request is launched {launch} ns
