@@ -433,3 +433,27 @@ Symptom: with VDD ramped from 0 V over 10 µs and RST_N following VDD, pgate at 
 Cause: the ASLEEP and RUN latches have no power-on state of their own.
 
 Fix: RST_N must be held low until VDD is within its range, which the datasheet now requires. benches/pgate_poweron.sp ramps VDD with RST_N low and finds every output, VDD_SEQ and RST_SEQ_N at its sleep value at slow_cold and fast_hot (row pgate_poweron).
+
+## 53 A runt between the wake check's samples passed
+
+Symptom: a 3 ns pulse on an isolated output, placed between two of the wake check's samples, gave 0 errors.
+
+Cause: benches/post/wake_check.py read each output once a cycle, 45 ns after the rising edge, while every handover of pgate (wake, RUN, sleep entry) comes at a falling edge.
+
+Fix: the check takes each output's minimum and maximum in every half cycle, after 2 ns for its own edge, and fails any excursion outside the levels before and after. tests/test_wake_check.py holds the 3 ns runt, which now fails.
+
+## 54 Wake scenarios picked up each other's request times
+
+Symptom: in the first split of the wake deck, a scenario's run launched its requests at the times written for another scenario.
+
+Cause: ngspice reads every .param line, also those in a branch of .if that is not taken, so a time defined in two branches took its last definition whatever the scenario.
+
+Fix: every request time has a name of its own, and .if chooses only the sources. signoff also needs {scenario} in braces outside a .param line, which `.csparam scenario = {scenario}` gives.
+
+## 55 One wake deck for every case took up to half an hour
+
+Symptom: the 10.8 µs wake deck ran 13 to 32 minutes a launch at fast_hot, and more when RST_N's cases were added.
+
+Cause: every case ran one after another in one deck, at transistor level with pgate and the sequencer's kit cells.
+
+Fix: the deck is split into four scenarios by a parameter of its bench, each from power-on and ending once its last conversion has opened SIG (scenario 3 at its sleep entry). RST_N's two scenarios do not depend on where START falls in the cycle, so they run at one launch; the two race scenarios run at both.
