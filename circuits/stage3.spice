@@ -15,11 +15,11 @@ XM3N D3N G3N S3N VSS sg13_lv_nmos w=4u l=0.5u       as=1.36p ad=1.36p ps=8.68u  
 XRS  S3P S3N VSS rppd w=0.5u l=42.0u
 
 * ---- loads -------------------------------------------------------------------
-* 41.4 kOhm carrying 60% of the tail, a 0.32 V drop at tt. The bleed's V_SD at
-* full scale at slow_cold is this drop less the swing, and the tails keep 30 mV
-* at slow_hot.
-XRLP VDD D3P VSS rppd w=0.5u l=81.2u
-XRLN VDD D3N VSS rppd w=0.5u l=81.2u
+* 43.2 kOhm carrying 60% of the tail, a 0.34 V drop at tt. The bleed's V_SD at
+* full scale at slow_cold is this drop less the swing, so the drop is as large
+* as the tails allow at slow_hot.
+XRLP VDD D3P VSS rppd w=0.5u l=84.7u
+XRLN VDD D3N VSS rppd w=0.5u l=84.7u
 
 * ---- bleed -------------------------------------------------------------------
 * 1.125 copies of the bias's bleed reference (32/1 um on one NB unit), about 40%

@@ -15,7 +15,8 @@ OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 # The pairs of stages 2 and 3 are drawn as two halves of w / 2 per device,
 # in ng / 2 fingers each or one finger where ng is 1.
 
-CAP = 25.82                                  # C_IN and C_CL, square side
+CAP  = 25.82                                 # C_IN and C_CL, square side
+CAP3 = 14.14                                 # C_3, square side
 
 MOS = {
     #  device               w       l       ng
@@ -24,13 +25,15 @@ MOS = {
     "stage1.footer":     (16.0,   0.13,    4),
     "stage1.switch":     ( 1.0,   0.13,    1),
     "stage1.dummy":      ( 0.5,   0.13,    1),
-    "stage2.pair":       ( 6.0,   1.0,     2),
+    "stage2.pair":       ( 9.0,   1.0,     2),
     "stage2.tail":       ( 4.0,   2.0,     2),
     "stage2.footer":     ( 2.0,   0.13,    1),
     "stage3.pair":       ( 4.0,   0.5,     1),
     "stage3.tail":       ( 6.0,   2.0,     3),
     "stage3.footer":     ( 3.0,   0.13,    1),
     "stage3.bleed":      (36.0,   1.0,     6),
+    "stage3.switch":     ( 1.0,   0.13,    1),
+    "stage3.dummy":      ( 0.5,   0.13,    1),
     "clamp.switch":      ( 2.0,   0.13,    1),
     "clamp.dummy":       ( 1.0,   0.13,    1),
 }
@@ -39,9 +42,9 @@ RES = {
     #  resistor             w       l
     "stage1.load":       (1.0,   37.0),
     "stage2.load":       (0.5,   75.9),
-    "stage2.degen":      (0.5,   37.9),
-    "stage3.load":       (0.5,   77.7),
-    "stage3.degen":      (0.5,   35.9),
+    "stage2.degen":      (0.5,   36.3),
+    "stage3.load":       (0.5,   84.7),
+    "stage3.degen":      (0.5,   42.0),
 }
 
 # ----------------------------------------------------------------------------
@@ -70,9 +73,11 @@ X0      = 26.00                              # innermost Metal3 column
 COLUMN  = 0.80                               # column pitch
 
 # Nets that never overlap in height share a column, and a supply column
-# stands between any two drain columns.
+# stands between any two drain columns. The AZ1 clocks run outermost, beside
+# D3 and away from D2, because a kick on D2 as the stage 3 switches open would
+# be stored on C_3.
 SLOT = {"S1": 0, "S2": 0, "T1": 1, "T2": 1, "T3": 1, "S3": 2, "NB": 3, "PD_B": 4,
-        "D1": 5, "VSS": 6, "D2": 7, "VDD": 8, "D3": 9}
+        "D1": 5, "VSS": 6, "D2": 7, "VDD": 8, "D3": 9, "AZ1": 10, "AZ1_B": 11}
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -312,8 +317,8 @@ def resistor(w, l, x, y):
     return [((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in boxes(cell, "Metal1", move)]
 
 
-def capacitor(x, y):
-    cell = ly.create_cell("cmim", "SG13_dev", {"w": f"{CAP:g}u", "l": f"{CAP:g}u"})
+def capacitor(x, y, side=CAP):
+    cell = ly.create_cell("cmim", "SG13_dev", {"w": f"{side:g}u", "l": f"{side:g}u"})
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
 
 
@@ -324,6 +329,15 @@ def top_plate_down(x, y_cap):
     box("TopVia1", x - 0.21, y_cap - 1.81, x + 0.21, y_cap - 1.39)
     via(x, y_cap - 1.6, 3, 5)
     return y_cap - 1.6
+
+
+def top_plate_up(x, y_cap):
+    """TopMetal1 tab up from the plate's upper edge to a Metal5 island, vias to Metal3."""
+    box("TopMetal1", x - 0.82, y_cap - 1.0, x + 0.82, y_cap + 2.24)
+    box("Metal5", x - 0.5, y_cap + 1.1, x + 0.5, y_cap + 2.1)
+    box("TopVia1", x - 0.21, y_cap + 1.39, x + 0.21, y_cap + 1.81)
+    via(x, y_cap + 1.6, 3, 5)
+    return y_cap + 1.6
 
 
 def top_plate_aside(x_plate, x, y):
@@ -337,6 +351,11 @@ def top_plate_aside(x_plate, x, y):
 
 def bottom_plate_down(x, y_cap, y):
     box("Metal5", x - 0.5, y_cap, x + 0.5, y - 0.3)
+    via(x, y, 4, 5)
+
+
+def bottom_plate_up(x, y_cap, y):
+    box("Metal5", x - 0.5, y_cap, x + 0.5, y + 0.3)
     via(x, y, 4, 5)
 
 
@@ -560,8 +579,8 @@ label("Metal2", "PB", x0, y)
 # resistor array and are ordered S P, D P, VSS, D N, S N, so that no P
 # track runs beside an N track.
 
-def stage(k, above):
-    gate, out, src, mid = f"D{k - 1}", f"D{k}", f"S{k}", f"T{k}"
+def stage(k, above, gate):
+    out, src, mid = f"D{k}", f"S{k}", f"T{k}"
 
     w, l, ng = MOS[f"stage{k}.pair"]
     half = max(ng // 2, 1)
@@ -586,19 +605,56 @@ def stage(k, above):
     return pair, tail, foot
 
 
-stages = {2: stage(2, bleed.bottom - ROW)}
-stages[3] = stage(3, stages[2][2].bottom - ROW)
+stages = {2: stage(2, bleed.bottom - ROW, "D1")}
+stages[3] = stage(3, stages[2][2].bottom - ROW, "G3")
+
+pair2, tail2, foot2 = stages[2]
+pair3, tail3, foot3 = stages[3]
+
+# ----------------------------------------------------------------------------
+# Stage 3 offset storage
+# ----------------------------------------------------------------------------
+# The switch row and C_3 sit under the resistor array, mirrored about x = 0,
+# each switch and its dummy in an n-well tied to their own D3. G3P and G3N
+# drop on Metal3 in the gap between the array and the rows, so the storage
+# nodes stay short and clear of the clock columns. D2 reaches the bottom
+# plates on Metal4 beside the top plate tabs.
+
+store = Row(top.dbbox().bottom - ROW, ["G3P G3N", "D3P D3N"], ["AZ1", "AZ1_B"])
+az3 = [("tap", "n", 0.5, 1.0, "D3P"),
+       ("mos", "pmos", *MOS["stage3.switch"], ["AZ1_B"], ["D3P", "G3P"]),
+       ("mos", "pmos", *MOS["stage3.dummy"], ["AZ1"], ["G3P", "G3P"])]
+x_g3 = x_array + 0.4
+span = sum(Row.width(unit) for unit in az3) + UNIT * (len(az3) - 1)
+depth = max(unit[2] if unit[0] == "mos" else unit[3] for unit in az3)
+x_az3 = -x_g3 - UNIT - span
+store.group(x_az3, az3)
+for x0 in (x_az3, -x_az3 - span):
+    box("NWell", x0 - 0.6, store.top - depth - 0.6, x0 + span + 0.6, store.top + 0.31)
+store.finish()
+
+y_c3 = store.bottom - 2.4 - CAP3
+capacitor(-MIDDLE / 2 - CAP3, y_c3, CAP3)
+capacitor(MIDDLE / 2, y_c3, CAP3)
+x_d2 = MIDDLE / 2 + CAP3 - 0.5
+d2_low = {}
+for side, sign in (("P", -1), ("N", 1)):
+    y = top_plate_up(sign * x_g3, y_c3 + CAP3)
+    vwire("Metal3", sign * x_g3, pair3.reach("G3" + side, sign * x_g3, "gate"), y)
+    store.reach("G3" + side, sign * x_g3)
+    bottom_plate_up(sign * x_d2, y_c3 + CAP3, y)
+    hwire("Metal4", sign * x_d2, column_x("D2" + side), y)
+    via(column_x("D2" + side), y, 3, 4)
+    d2_low["D2" + side] = y
 
 # ----------------------------------------------------------------------------
 # Nets along the columns
 # ----------------------------------------------------------------------------
 
-pair2, tail2, foot2 = stages[2]
-pair3, tail3, foot3 = stages[3]
 for side in ("P", "N"):
     join("D1" + side, [(switches, "sd"), (pair1, "sd"), (pair2, "gate")], ys=[exit_y["D1" + side]])
-    join("D2" + side, [(pair2, "sd"), (pair3, "gate")], ys=[exit_y["D2" + side]])
-    join("D3" + side, [(pair3, "sd"), (bleed, "sd")], ys=[exit_y["D3" + side], d3_top["D3" + side]])
+    join("D2" + side, [(pair2, "sd")], ys=[exit_y["D2" + side], d2_low["D2" + side]])
+    join("D3" + side, [(pair3, "sd"), (bleed, "sd"), (store, "sd")], ys=[exit_y["D3" + side], d3_top["D3" + side]])
     for k in (2, 3):
         pair, tail, foot = stages[k]
         join(f"S{k}" + side, [(pair, "sd"), (tail, "sd")], ys=[exit_y[f"S{k}" + side]])
@@ -613,6 +669,8 @@ rails = {
 for net, (taps, ys) in rails.items():
     x, y = join(net, taps, ys=ys, both=True)
     label("Metal3", net, x, y)
+for net in ("AZ1", "AZ1_B"):
+    join(net, [(switches, "gate"), (store, "gate")], both=True)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)

@@ -457,3 +457,51 @@ Symptom: the 10.8 µs wake deck ran 13 to 32 minutes a launch at fast_hot, and m
 Cause: every case ran one after another in one deck, at transistor level with pgate and the sequencer's kit cells.
 
 Fix: the deck is split into four scenarios by a parameter of its bench, each from power-on and ending once its last conversion has opened SIG (scenario 3 at its sleep entry). RST_N's two scenarios do not depend on where START falls in the cycle, so they run at one launch; the two race scenarios run at both.
+
+## 56 Linearity over mismatch came from the offset that stage 3 swings about
+
+Symptom: the transfer deck's mismatch samples at slow_cold gave 0.83 to 1.67% against a nominal 0.94%, and the chain bench (stage 1 auto-zeroed in DC) 0.66 to 1.59% over 30 samples, mean + 3σ 1.81%, with the deviation correlating with the differential at D3 (0.87).
+
+Cause: with one group of devices at a time given its mismatch (the kit's mm_ok instance parameter), D3's sigma of 20.7 mV came from stage 2's pair (12.0 mV) and tails (10.4 mV), stage 3's pair (10.4 mV) and tails (6.0 mV) and stage 1's pair (7.9 mV), about 55% of the variance from stage 2, 32% from stage 3 and 13% from stage 1's residue. The clamp cancels it only as a shift, so at full scale stage 3 swings about a shifted point and its bleed leaves saturation on one side. With the bleed replaced by an ideal source, the nominal chain figure fell from 0.68 to 0.38%.
+
+Fix: entries 57 to 60 give the attempts; the design kept is entry 60.
+
+## 57 Larger stage 2 and 3 devices made linearity worse
+
+Symptom: tails of four times the area, and pairs twice as wide, gave a chain mean + 3σ of 2.25 and 2.63% at slow_cold, against 1.80%.
+
+Cause: the tails cannot grow without stacked units, and stacks left them -4.5 and -17.3 mV of V_DS at slow_hot; wider pairs raise gm, so the gain and stage 3's swing rise and the bleed goes further into triode (27 mV at slow_cold). A tail drawn as one 4 µm channel also copied the wrong current, because its threshold differs from NB's stacked 2 µm units.
+
+Fix: none kept. Size changes are compared at equal gain, with the degeneration retuned.
+
+## 58 The bleed's own size is no lever
+
+Symptom: the bleed at two and four times its width gave the same chain figure at slow_cold, and at L = 2 µm a worse one (0.81%).
+
+Cause: at 0.16 µA per square its V_SDSAT, about 90 mV at slow_cold, sits at the weak-inversion floor; a longer bleed raises it.
+
+Fix: none kept.
+
+## 59 A tap on stage 3's load for its auto-zero took V_DS from its pair
+
+Symptom: with stage 3's gates tied during AZ1 to a tap 80, 70 and 60% down its load instead of to D3, the pair's V_DS margin at fast_hot fell from 2 to -76, -108 and -135 mV.
+
+Cause: the tap sits above D3, so the stored gate level, and with it the sources, rose, where the pair needed them lower.
+
+Fix: none kept; the gates are tied to their own drains.
+
+## 60 Stage 3's offset storage moves headroom from its pair to its tails
+
+Symptom: series capacitors ahead of stage 3, with each gate tied to its own drain during AZ1, cut D3's sigma from 20.7 to 3.2 mV and the chain's mean + 3σ to 0.76% at slow_cold, but cost 5.6% of gain, and the pair's V_DS margin at fast_hot fell from 53.6 to 15 mV.
+
+Cause: the capacitors form a divider near 0.945 with stage 3's gate, and the stored gate level is D3's instead of D2's, which takes drop2 − drop3 off the pair's V_DS and gives it to the tails.
+
+Fix: the gain is made up in stage 2's degeneration (36.3 µm, gain near 2.11), which carries no DC, and stage 3's load grows to 84.7 µm for the bleed's V_SD at slow_cold, using the room that the storage gave the tails at slow_hot; stage 2's pair is 9 µm wide so that its tails keep V_DS at slow_hot. The pair then keeps 2.2 mV over V_DSAT at full scale at fast_hot, against the 50 mV of the plan, the bleed 11.4 mV at slow_cold against 20 mV, and the tails 17.8 mV at slow_hot against 30 mV. With the load at 81.2 µm the tails kept 29.4 mV and the pair 8.0 mV, at 3.6% less gain; the gain margin was kept instead.
+
+## 61 One seed draws other devices when instance lines change
+
+Symptom: the same storage design gave a chain mean + 3σ of 0.71% at slow_cold with the pair's junction areas left out and 0.686% with them.
+
+Cause: the kit's device subcircuit takes another branch of its .if with other instance parameters, so a seed's draws land on other devices.
+
+Fix: variants are compared with identical instance lines, or by their statistics only.
