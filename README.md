@@ -2,15 +2,15 @@
 
 giraz is a duty-cycled, auto-zeroed differential sense amplifier for the low-side shunt of a fuel gauge, built as an open hard macro on IHP SG13G2. A conversion wakes the bias, cancels the amplifier's offset with the input held at zero, amplifies a ±15 mV shunt voltage by a nominal 16 V/V into ±240 mV differential for an ADC, holds the result and powers the analog part down again. It runs from one supply of 1.08 to 1.32 V between -40 and 105 °C.
 
-Offset is cancelled twice. Stage 1 stores its own offset on its input capacitors (input offset storage), and a clamp after stage 3 stores the output of the whole chain with the input at zero (output offset storage), so that the held result is a correlated double sample of the chain. docs/port.md gives the design choices and their reasons.
+Offset is cancelled in three places. Stage 1 stores its own offset on its input capacitors (input offset storage), stage 3 does the same on series capacitors from stage 2, which also take stage 2's offset, and a clamp after stage 3 stores the output of the whole chain with the input at zero (output offset storage), so that the held result is a correlated double sample of the chain. docs/port.md gives the design choices and their reasons.
 
 ## 1 Block diagram
 
 One side of the signal path is shown below. Each stage inverts, and stage 3 is crossed to the clamp capacitors, so OUTP − OUTN = +G·(INP − INN).
 
 ```
-INP ─[insw: ZERO/SIG]─ A ─||C_IN 1p||─ G ─[stage1: IOS]─[stage2]─[stage3]─||C_CL 1p||─ X ─[sfsh: SF]─[S/H]─ OUT (C_H 1p + 2 pF ADC)
-INN ─┘                                                                             VCLAMP ─[PMOS]─ X
+INP ─[insw: ZERO/SIG]─ A ─||C_IN 1p||─ G ─[stage1: IOS]─[stage2]─||C_3 0.3p||─ G3 ─[stage3: IOS]─||C_CL 1p||─ X ─[sfsh: SF]─[S/H]─ OUT (C_H 1p + 2 pF ADC)
+INN ─┘                                                                                              VCLAMP ─[PMOS]─ X
 bias (constant gm, rppd) ─ NB ─> tails of stage1..3 and follower sinks
 CLK START KEEP RST_N ─[pgate]─ CLK_SEQ ... ─[giraz_seq.sv on VDD_SEQ]─ *_SEQ ─[pgate isolation]─ PD AZ1 AZC ZERO SIG TRK ─[drv]─ switches
 VDD ─[pgate header PMOS]─ VDD_SEQ (internal, collapsed asleep)
