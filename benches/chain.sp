@@ -52,8 +52,8 @@ RG3N  G3DN  G3N 1e12
 X1    VDD 0 GP  GN  D1P D1N NB AZ1 AZ1_B PD_B stage1
 X2    VDD 0 D1P D1N D2P D2N NB PD_B stage2
 X3    VDD 0 G3P G3N D3P D3N NB PB PD_B stage3
-XC3P  G3P   D2P cap_cmim w=14.14u l=14.14u
-XC3N  G3N   D2N cap_cmim w=14.14u l=14.14u
+XC3P  G3P   D2P cap_cmim w=18.26u l=18.26u
+XC3N  G3N   D2N cap_cmim w=18.26u l=18.26u
 XS3P  G3P   AZ1_B D3P D3P sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS3N  G3N   AZ1_B D3N D3N sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XD3P  G3P   AZ1   G3P D3P sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -19,9 +19,10 @@ X4   D3P D3N XP  XN  VCLAMP AZC AZC_B VDD clamp
 * AZ1 ties each stage 3 gate to its own drain, so these capacitors store stage 2's
 * offset and the residue of stage 1, and only A3/(1+A3) of stage 3's own offset
 * is left at D3. The clamp then stores the switches' charge, because AZC opens
-* after AZ1. 0.3 pF a side gives a divider near 0.94 with stage 3's gate.
-XC3P G3P D2P cap_cmim w=14.14u l=14.14u
-XC3N G3N D2N cap_cmim w=14.14u l=14.14u
+* after AZ1. 0.5 pF a side keeps the divider near 0.94 with stage 3's gate and
+* the wiring of G3, which the layout adds.
+XC3P G3P D2P cap_cmim w=18.26u l=18.26u
+XC3N G3N D2N cap_cmim w=18.26u l=18.26u
 * as stage 1's switches, each n-well tied to its own side's D3
 XS3P G3P AZ1_B D3P D3P sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS3N G3N AZ1_B D3N D3N sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

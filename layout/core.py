@@ -16,7 +16,7 @@ OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 # in ng / 2 fingers each or one finger where ng is 1.
 
 CAP  = 25.82                                 # C_IN and C_CL, square side
-CAP3 = 14.14                                 # C_3, square side
+CAP3 = 18.26                                 # C_3, square side
 
 MOS = {
     #  device               w       l       ng
