@@ -9,7 +9,7 @@ Offset is cancelled in three places. Stage 1 stores its own offset on its input 
 One side of the signal path is shown below. Each stage inverts, and stage 3 is crossed to the clamp capacitors, so OUTP − OUTN = +G·(INP − INN).
 
 ```
-INP ─[insw: ZERO/SIG]─ A ─||C_IN 1p||─ G ─[stage1: IOS]─[stage2]─||C_3 0.3p||─ G3 ─[stage3: IOS]─||C_CL 1p||─ X ─[sfsh: SF]─[S/H]─ OUT (C_H 1p + 2 pF ADC)
+INP ─[insw: ZERO/SIG]─ A ─||C_IN 1p||─ G ─[stage1: IOS]─[stage2]─||C_3 0.5p||─ G3 ─[stage3: IOS]─||C_CL 1p||─ X ─[sfsh: SF]─[S/H]─ OUT (C_H 1p + 2 pF ADC)
 INN ─┘                                                                                              VCLAMP ─[PMOS]─ X
 bias (constant gm, rppd) ─ NB ─> tails of stage1..3 and follower sinks
 CLK START KEEP RST_N ─[pgate]─ CLK_SEQ ... ─[giraz_seq.sv on VDD_SEQ]─ *_SEQ ─[pgate isolation]─ PD AZ1 AZC ZERO SIG TRK ─[drv]─ switches

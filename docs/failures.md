@@ -505,3 +505,11 @@ Symptom: the same storage design gave a chain mean + 3σ of 0.71% at slow_cold w
 Cause: the kit's device subcircuit takes another branch of its .if with other instance parameters, so a seed's draws land on other devices.
 
 Fix: variants are compared with identical instance lines, or by their statistics only.
+
+## 62 Extraction took 5% of the gain through G3's wiring
+
+Symptom: with C_3 at 0.3 pF, the whole macro on the extracted core gave 13.49 to 15.95 V/V, about 5% under the same design on the schematic core (14.23 to 16.78 V/V), and the gain spread at tt and 105 °C reached 13.12 V/V against the 13 V/V limit (CI run of commit 7fbb7f6, stopped after its offset and transfer rows).
+
+Cause: G3 carries 13 to 14 fF of wiring, 5.3 fF of it to the other side's G3, which counts twice for a differential signal, so the divider of C_3 fell from about 0.945 to about 0.905.
+
+Fix: C_3 is 0.5 pF (18.26 µm square). The divider is then near 0.965 on the schematic, the core grows to 70.0 × 151.1 µm and its settling at fast_hot improves from 0.040 to 0.032%; the pair's V_DS margin at fast_hot falls to -2 mV on the chain bench.

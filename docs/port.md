@@ -14,7 +14,7 @@ The macro is split where the signal changes impedance or timing, so that each bl
 | stage3 | circuits/stage3.spice | degenerated NMOS pair, split 15 µA tails, PMOS bleeds carrying 40% of each tail | 30 µA |
 | clamp | circuits/clamp.spice | 1 pF clamp capacitors, PMOS switches to VCLAMP | none |
 | sfsh | circuits/sfsh.spice | NMOS followers, 15 µA sinks, bootstrapped hold switches, C_H, boost reference | 35.7 µA |
-| core | circuits/core.spice, layout/core.py | C_IN, the three stages, stage 3's offset storage (C_3 0.3 pF and PMOS switches a side) and the clamp, drawn and extracted | |
+| core | circuits/core.spice, layout/core.py | C_IN, the three stages, stage 3's offset storage (C_3 0.5 pF and PMOS switches a side) and the clamp, drawn and extracted | |
 | giraz | circuits/giraz.spice | every analog block, with estimated wire loads outside the core | |
 
 The sequencer (rtl/giraz_seq.sv) runs beside the analog part in every whole-macro testbench, through ngspice's d_cosim under Icarus, except in the sleep testbench. There its gate netlist, synthesised by Yosys into the kit's standard cells, is simulated at transistor level, because its leakage is part of the sleep current.
@@ -27,7 +27,7 @@ Stage 3 swings about 150 mV a side at full scale whatever its gain, so its linea
 
 ## 2a Stage 3 offset storage
 
-The offsets of stages 2 and 3, with what stage 1 leaves at D1, reach D3 with a sigma near 21 mV at slow_cold. The clamp removes them only as a shift, so at full scale stage 3 used to swing about a shifted point, and one side of its bleed left saturation: linearity over mismatch reached 1.67% at slow_cold. Stage 3 therefore stores its input offset too. Each of its gates sees D2 through a 0.3 pF capacitor (C_3) and is tied to its own drain by a PMOS switch on AZ1, with a half-size dummy and an n-well at that side's D3, as in stage 1. The capacitors store stage 2's offset and stage 1's residue, and only A3/(1 + A3) of stage 3's own offset is left at D3, so D3's sigma falls to about 3 mV. AZ1 opens a cycle before AZC, so the clamp stores the switches' charge and the capacitors' kT/C.
+The offsets of stages 2 and 3, with what stage 1 leaves at D1, reach D3 with a sigma near 21 mV at slow_cold. The clamp removes them only as a shift, so at full scale stage 3 used to swing about a shifted point, and one side of its bleed left saturation: linearity over mismatch reached 1.67% at slow_cold. Stage 3 therefore stores its input offset too. Each of its gates sees D2 through a 0.5 pF capacitor (C_3) and is tied to its own drain by a PMOS switch on AZ1, with a half-size dummy and an n-well at that side's D3, as in stage 1. The capacitors store stage 2's offset and stage 1's residue, and only A3/(1 + A3) of stage 3's own offset is left at D3, so D3's sigma falls to about 3 mV. AZ1 opens a cycle before AZC, so the clamp stores the switches' charge and the capacitors' kT/C.
 
 The stored gate level is D3's, not D2's, so the pair's V_DS at full scale loses drop2 − drop3 and the tails gain it. The loads (43.2 kΩ, 84.7 µm) take that room at slow_hot for the bleed's V_SD at slow_cold, stage 2's degeneration (36.3 µm) makes up the divider's gain, and stage 2's pair is 9 µm wide so that its tails keep their V_DS at slow_hot. At full scale the pair then keeps 2 mV over V_DSAT at fast_hot, the bleed 11 mV at slow_cold and the stage 3 tails 18 mV at slow_hot, under the plan's 50, 20 and 30 mV (chain bench, docs/failures.md, entry 60).
 
@@ -66,7 +66,7 @@ TRK closes only at cycle 12, once the clamp has held X at VCLAMP, so the bootstr
 
 ## 7 Core layout
 
-layout/core.py draws the core with the kit's PCells in 70.0 × 147.0 µm (10,290 µm²) and writes build/gds/core.gds, which is never committed. The two sides are mirror images about the vertical axis. C_IN sits above C_CL in a 2 × 2 block, each pair side by side, with the gate plates brought down the axis on Metal3 and stage 3 crossed to the clamp capacitors on Metal4. The stage 1 pair is one row AABBBBAA with a tied dummy finger at each end, and the stage 2 and 3 pairs are ABBA halves with dummies. Stage 3's switches and dummies sit in one row under the resistor array, each side in its own n-well at its own D3, and the two C_3 sit side by side below it. G3P and G3N drop on Metal3 in the gap between the array and the rows, and AZ1 and AZ1_B run on the outermost columns, beside D3 and away from D2, because a kick on D2 as the switches open would be stored on C_3.
+layout/core.py draws the core with the kit's PCells in 70.0 × 151.1 µm (10,579 µm²) and writes build/gds/core.gds, which is never committed. The two sides are mirror images about the vertical axis. C_IN sits above C_CL in a 2 × 2 block, each pair side by side, with the gate plates brought down the axis on Metal3 and stage 3 crossed to the clamp capacitors on Metal4. The stage 1 pair is one row AABBBBAA with a tied dummy finger at each end, and the stage 2 and 3 pairs are ABBA halves with dummies. Stage 3's switches and dummies sit in one row under the resistor array, each side in its own n-well at its own D3, and the two C_3 sit side by side below it. G3P and G3N drop on Metal3 in the gap between the array and the rows, and AZ1 and AZ1_B run on the outermost columns, beside D3 and away from D2, because a kick on D2 as the switches open would be stored on C_3.
 
 Every load and both degeneration resistors are drawn as two series halves at mirrored places about the axis, in the order D1N, D1P, S3, S2, D2N, D2P, D3N, D3P from the axis outwards with a dummy at each end, so each load pair is interdigitated P N | N P. Every via of the resistor array sits at the resistors' upper ends, in a band above the first row, and each end leaves on its own Metal4 track. No row's Metal2 reaches that band, so a change of row heights cannot put a track on a via stack. The pair rows order their tracks S P, D P, VSS, D N, S N, so no P track runs beside an N track, and a supply column stands between any two drain columns. Every port is labelled on metal in the top cell.
 
@@ -86,4 +86,4 @@ The table below gives each signal net's extracted capacitance to everything, fro
 | S2P, S2N | 18.5 fF | 17.4 fF | |
 | S3P, S3N | 22.9 fF | 22.7 fF | |
 
-The largest couplings are between a drain and the source of the same device (D3 to S3 near 8 fF, D2 to S2 near 7.9 fF), which act as extra drain-source capacitance. D1P to D1N is 5.4 fF and G3P to G3N 5.3 fF. G3P couples 1.74 fF to S3P against 0.16 fF from G3N to S3N, because the pair row's G3P gate track runs nearest the S3P track, a small gain mismatch against C_3's 300 fF.
+The largest couplings are between a drain and the source of the same device (D3 to S3 near 8 fF, D2 to S2 near 7.9 fF), which act as extra drain-source capacitance. D1P to D1N is 5.4 fF and G3P to G3N 5.3 fF. G3P couples 1.74 fF to S3P against 0.16 fF from G3N to S3N, because the pair row's G3P gate track runs nearest the S3P track, a small gain mismatch against C_3's 500 fF.
