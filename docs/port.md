@@ -29,7 +29,7 @@ Stage 3 swings about 150 mV a side at full scale whatever its gain, so its linea
 
 The offsets of stages 2 and 3, with what stage 1 leaves at D1, reach D3 with a sigma near 21 mV at slow_cold. The clamp removes them only as a shift, so at full scale stage 3 used to swing about a shifted point, and one side of its bleed left saturation: linearity over mismatch reached 1.67% at slow_cold. Stage 3 therefore stores its input offset too. Each of its gates sees D2 through a 0.5 pF capacitor (C_3) and is tied to its own drain by a PMOS switch on AZ1, with a half-size dummy and an n-well at that side's D3, as in stage 1. The capacitors store stage 2's offset and stage 1's residue, and only A3/(1 + A3) of stage 3's own offset is left at D3, so D3's sigma falls to about 3 mV. AZ1 opens a cycle before AZC, so the clamp stores the switches' charge and the capacitors' kT/C.
 
-The stored gate level is D3's, not D2's, so the pair's V_DS at full scale loses drop2 − drop3 and the tails gain it. The loads (43.2 kΩ, 84.7 µm) take that room at slow_hot for the bleed's V_SD at slow_cold, stage 2's degeneration (36.3 µm) makes up the divider's gain, and stage 2's pair is 9 µm wide so that its tails keep their V_DS at slow_hot. At full scale the pair then keeps 2 mV over V_DSAT at fast_hot, the bleed 11 mV at slow_cold and the stage 3 tails 18 mV at slow_hot, under the plan's 50, 20 and 30 mV (chain bench, docs/failures.md, entry 60).
+The stored gate level is D3's, not D2's, so the pair's V_DS at full scale loses drop2 − drop3 and the tails gain it. The loads (43.2 kΩ, 84.7 µm) take that room at slow_hot for the bleed's V_SD at slow_cold, stage 2's degeneration (36.3 µm) makes up the divider's gain, and stage 2's pair is 9 µm wide so that its tails keep their V_DS at slow_hot. At full scale the pair's V_DS then lies 2 mV under V_DSAT at fast_hot, the bleed keeps 9 mV at slow_cold and the stage 3 tails 18 mV at slow_hot, under the plan's 50, 20 and 30 mV (chain bench, docs/failures.md, entries 60 and 62).
 
 ## 3 Currents
 
@@ -79,11 +79,11 @@ The table below gives each signal net's extracted capacitance to everything, fro
 | AP, AN | 12.2 fF | 12.2 fF | 20 fF |
 | GP, GN | 15.1 fF | 14.8 fF | 5 fF |
 | D1P, D1N | 30.0 fF | 28.6 fF | 8 fF |
-| D2P, D2N | 32.2 fF | 31.8 fF | 8 fF |
-| G3P, G3N | 13.9 fF | 13.1 fF | |
+| D2P, D2N | 33.5 fF | 33.1 fF | 8 fF |
+| G3P, G3N | 14.5 fF | 13.7 fF | |
 | D3P, D3N | 54.0 fF | 53.6 fF | 10 fF |
 | XP, XN | 8.7 fF | 8.7 fF | 10 fF |
 | S2P, S2N | 18.5 fF | 17.4 fF | |
 | S3P, S3N | 22.9 fF | 22.7 fF | |
 
-The largest couplings are between a drain and the source of the same device (D3 to S3 near 8 fF, D2 to S2 near 7.9 fF), which act as extra drain-source capacitance. D1P to D1N is 5.4 fF and G3P to G3N 5.3 fF. G3P couples 1.74 fF to S3P against 0.16 fF from G3N to S3N, because the pair row's G3P gate track runs nearest the S3P track, a small gain mismatch against C_3's 500 fF.
+The largest couplings are between a drain and the source of the same device (D3 to S3 near 8 fF, D2 to S2 near 7.9 fF), which act as extra drain-source capacitance. D1P to D1N is 5.4 fF and G3P to G3N 5.4 fF. G3P couples 1.74 fF to S3P against 0.16 fF from G3N to S3N, because the pair row's G3P gate track runs nearest the S3P track, a small gain mismatch against C_3's 500 fF.
