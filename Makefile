@@ -59,7 +59,7 @@ test: rtl gds venv unit
 sweeps: sweep-transfer sweep-offset
 
 sweep-transfer: rtl gds venv
-	$(SIGNOFF) sim signoff/giraz.toml transfer --corner tt,slow_cold,fast_cold \
+	$(SIGNOFF) sim signoff/giraz.toml transfer --corner tt,slow_cold,fast_cold --samples 0 \
 	  --at temp=-40,25,105 --at vdd=1.08,1.32 --out build/sweeps/transfer
 
 sweep-offset: rtl gds venv

@@ -39,68 +39,70 @@ The ADC's 2 pF per side must stay connected to OUTP and OUTN from TRK rising unt
 
 ## 3 Results
 
-The figures below come from run D, the clean-clone CI run (`bash .ci/run`, empty HOME, ../shared beside it) of commit bf64ba7 on 2026-12-23, unless the last column names another. This commit changed only the documents and the wake scenarios' stop times after it (5.3, 5.4 and 4.2 µs for scenarios 1, 2 and 4, in place of 5.5, 5.5 and 5.3 µs); all 16 wake runs of the shortened deck gave 0 errors at slow_cold and fast_hot (`signoff sim` of each), and no whole CI run has been made of it. Run C is `sh flow/run.sh`, and the core rows (signoff/core.toml) are run D's. In every whole-macro bench the core (C_IN, stages 1 to 3 and the clamp) is the netlist extracted from its drawn layout, and the bias, drivers, input switches, follower and pgate are schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The function, transfer, wakeup and model decks run pgate at transistor level and the sequencer in d_cosim under Icarus; the sleep, wake, pgate and model logic decks run pgate with the sequencer's gate netlist in the kit's standard cells at transistor level. Every deck with pgate starts from zero, as at power-on with RST_N low, and draws its clock edges in five segments (docs/failures.md, entries 48 and 49).
+The figures below come from run E, the clean-clone CI run (`bash .ci/run`, empty HOME, ../shared beside it) of commit 74fc8b9 on 2026-12-23, unless the last column names another; commits after it change only documents and plots. Run C is `sh flow/run.sh`, and the core rows (signoff/core.toml) are run E's. In every whole-macro bench the core (C_IN, stages 1 to 3 with stage 3's offset storage, and the clamp) is the netlist extracted from its drawn layout, and the bias, drivers, input switches, follower and pgate are schematics with estimated wire loads and junction areas; the sign-off tool labels such mixed figures "on the schematic". The function, transfer, wakeup and model decks run pgate at transistor level and the sequencer in d_cosim under Icarus; the sleep, wake, pgate and model logic decks run pgate with the sequencer's gate netlist in the kit's standard cells at transistor level. Every deck with pgate starts from zero, as at power-on with RST_N low, and draws its clock edges in five segments (docs/failures.md, entries 48 and 49).
 
 | row | limit | result | corners | run | status |
 |---|---|---|---|---|---|
-| function_tt, held span for ±15 mV | 390 to 570 mV | 466.5 mV | tt | D | met |
-| function, held span for ±15 mV | 390 to 570 mV | 441.3 (slow_hot) to 511.2 mV (fast_cold) | all five | D | met |
-| gain, best-fit slope | 13 to 19 V/V | 14.74 (slow_hot) to 17.13 V/V (fast_cold) | all five | D | met |
-| linearity, deviation from best fit | at most 1% | 0.24 to 0.94% (0.9355% at slow_cold) | all five | D | met |
-| power, active | at most 260 µW | 231.5 µW | tt | D | met |
-| offset, mean ± 3σ, 30 samples | within ±600 µV | −219 to +273 µV | tt at -40 and 105 °C | D | met |
-| offset_stretch | within ±250 µV | +273 µV at 105 °C | tt | D | missed (stretch, printed only) |
-| noise, input-referred, one sample | at most 180 µV rms | 55.0 to 58.0 µV | tt, slow_hot, fast_hot at 105 °C | D | met (estimate from .noise plus kT/C) |
-| wakeup, error of the first held output | at most 0.5% | 0.0009 to 0.0067% | all five | D | met |
-| start_to_hold (project row), wake edge to VALID | at most 1,900 ns | 1,850.9 to 1,851.5 ns | all five | D | met |
-| sleep_current | at most 1 µA | 0.224 µA | fast_hot | D | met |
-| startup, bias within 1% | at most 800 ns | 181 to 263 ns | all five | D | met |
-| stability, AZ loop phase margin | at least 60° | 98.5 to 99.9° | all five | D | met |
-| core settling (signoff/core.toml) | at most 0.05% | 0.0004 to 0.014% | all five | D | met |
-| core drc, lvs (signoff/core.toml) | zero errors, match | 0 errors, match, 8,320 µm² | | D | met |
-| model_gain, model against transistor gain | at most 3% | 0.0005 (tt) to 0.22% (fast_cold) | all five | D | met |
-| model_power (stretch), average at 1 kS/s | at most 1 µW | 0.485 µW | tt | D | met (model) |
-| seq_cases (project row), failed sequencer checks | 0 | 0 | Icarus | D | met |
-| seq_bench, reference-model bench on RTL and gates | 0 failures | 0 in 783,398 checks each | Icarus | D | met |
-| seq_reset, unknown outputs after reset | 0 | 0 | Icarus | D | met |
-| wake_errors (project row), transistor-level wakes, races and resets | 0 | 0, no unknown level | slow_cold, fast_hot, both launches, four scenarios | D | met |
-| wake_powerup (project row), wake to domain running | at most 300 ns | 100.5 (fast_hot) to 101.2 ns (slow_cold) | slow_cold, fast_hot | D | met |
-| wake_droop (project row), VDD_SEQ after a domain edge | at most 5% | 2.13 to 3.43% | slow_cold, fast_hot | D | met |
-| wake_release (project row), reset release after VDD_SEQ at 95% | at least 0 ns | 60.6 (slow_cold) to 75.3 ns (fast_hot) | slow_cold, fast_hot | D | met |
-| pgate_pass_min, pgate_pass_max (project rows), CLK, START and KEEP pass delays | 0.12 to 0.90 ns | 0.133 ns (CLK rising, fast_hot) to 0.885 ns (START falling, slow_cold) | slow_cold, fast_hot | D | met |
-| pgate_entry_glitch_mv (project row), AZ1, AZC, ZERO after RST_N in step 13 | at most 100 mV | 1.6 mV (slow_cold), 1.2 mV (fast_hot) | slow_cold, fast_hot | D | met |
-| pgate_poweron (project row), outputs off their sleep value after a VDD ramp with RST_N low | 0 | 0 | slow_cold, fast_hot | D | met |
-| gain_inn_low, linearity_inn_low (project rows), INN at -20 mV | 13 to 19 V/V, at most 1% | 16.448 V/V, 0.936% | slow_cold | D | met |
-| gain_inn_high, linearity_inn_high (project rows), INN at +20 mV | 13 to 19 V/V, at most 1% | 14.793 V/V, 0.384% | fast_hot | D | met |
-| bias_supply (project row), NB change from 1.08 to 1.32 V | within ±2% | 0.18 to 0.32% | all five | D | met |
-| stage3_steering (project row), stage 3 ΔI/I at full scale | at most 0.45 | 0.17 to 0.39 | all five | D | met |
-| gain_spread (project row), offset samples' gain, mean ± 3σ | 13 to 19 V/V | 13.99 to 17.93 V/V | tt at -40 and 105 °C | D | met |
-| flow_violations, stock OpenROAD flow | 0 | 0 | slow and fast | D | met |
-| flow_setup_slack, 5% derate | at least 0 ns | 8.398 ns | slow and fast | D | met |
-| flow_hold_slack, 5% derate, clock pass included | at least 0 ns | 0.048 ns | slow and fast | D | met |
+| function_tt, held span for ±15 mV | 390 to 570 mV | 457.0 mV | tt | E | met |
+| function, held span for ±15 mV | 390 to 570 mV | 422.7 (fast_hot) to 499.5 mV (fast_cold) | all five | E | met |
+| gain, best-fit slope | 13 to 19 V/V | 14.15 (fast_hot) to 16.72 V/V (fast_cold) | all five | E | met |
+| linearity, deviation from best fit | at most 1% | 0.23 to 0.68% (0.681% at slow_cold) | all five | E | met |
+| linearity_mismatch (project row), mean + 3σ of 10 samples | at most 1% | 0.836% at slow_cold (mean 0.688%, σ 0.049%), 0.620% at fast_cold (mean 0.495%, σ 0.042%) | slow_cold, fast_cold | E | met |
+| power, active | at most 260 µW | 231.7 µW | tt | E | met |
+| offset, mean ± 3σ, 30 samples | within ±600 µV | −200 to +227 µV | tt at -40 and 105 °C | E | met |
+| offset_stretch | within ±250 µV | +227 µV at 105 °C | tt | E | met (stretch) |
+| noise, input-referred, one sample | at most 180 µV rms | 53.9 to 56.9 µV | tt, slow_hot, fast_hot at 105 °C | E | met (estimate from .noise plus kT/C) |
+| wakeup, error of the first held output | at most 0.5% | 0.0007 to 0.0064% | all five | E | met |
+| start_to_hold (project row), wake edge to VALID | at most 1,900 ns | 1,850.9 to 1,851.5 ns | all five | E | met |
+| sleep_current | at most 1 µA | 0.225 µA | fast_hot | E | met |
+| startup, bias within 1% | at most 800 ns | 181 to 263 ns | all five | E | met |
+| stability, AZ loop phase margin | at least 60° | 98.1 to 99.4° | all five | E | met |
+| core settling (signoff/core.toml) | at most 0.05% | 0.0005 to 0.032% | all five | E | met |
+| core drc, lvs (signoff/core.toml) | zero errors, match | 0 errors, match, 10,579 µm² | | E | met |
+| model_gain, model against transistor gain | at most 3% | 0.13 (tt) to 0.22% (slow_hot) | all five | E | met |
+| model_power (stretch), average at 1 kS/s | at most 1 µW | 0.486 µW | tt | E | met (model) |
+| seq_cases (project row), failed sequencer checks | 0 | 0 | Icarus | E | met |
+| seq_bench, reference-model bench on RTL and gates | 0 failures | 0 | Icarus | E | met |
+| seq_reset, unknown outputs after reset | 0 | 0 | Icarus | E | met |
+| wake_errors (project row), transistor-level wakes and races | 0 | 0, no unknown level | slow_cold, fast_hot, both launches, scenarios 1 and 2 | E | met |
+| wake_reset_errors (project row), RST_N in the power-up and in cycle 14 | 0 | 0, no unknown level | slow_cold, fast_hot, scenarios 3 and 4 | E | met |
+| wake_powerup, wake_reset_powerup (project rows), wake to domain running | at most 300 ns | 100.5 (fast_hot) to 101.2 ns (slow_cold) | slow_cold, fast_hot | E | met |
+| wake_droop, wake_reset_droop (project rows), VDD_SEQ after a domain edge | at most 5% | 2.13 to 3.44% | slow_cold, fast_hot | E | met |
+| wake_release, wake_reset_release (project rows), reset release after VDD_SEQ at 95% | at least 0 ns | 60.6 (slow_cold) to 75.3 ns (fast_hot) | slow_cold, fast_hot | E | met |
+| pgate_pass_min, pgate_pass_max (project rows), CLK, START and KEEP pass delays | 0.12 to 0.90 ns | 0.133 ns (CLK rising, fast_hot) to 0.885 ns (START falling, slow_cold) | slow_cold, fast_hot | E | met |
+| pgate_entry_glitch_mv (project row), AZ1, AZC, ZERO after RST_N in step 13 | at most 100 mV | 1.6 mV (slow_cold), 1.2 mV (fast_hot) | slow_cold, fast_hot | E | met |
+| pgate_poweron (project row), outputs off their sleep value after a VDD ramp with RST_N low | 0 | 0 | slow_cold, fast_hot | E | met |
+| gain_inn_low, linearity_inn_low (project rows), INN at -20 mV | 13 to 19 V/V, at most 1% | 16.403 V/V, 0.681% | slow_cold | E | met |
+| gain_inn_high, linearity_inn_high (project rows), INN at +20 mV | 13 to 19 V/V, at most 1% | 14.152 V/V, 0.553% | fast_hot | E | met |
+| bias_supply (project row), NB change from 1.08 to 1.32 V | within ±2% | 0.18 to 0.32% | all five | E | met |
+| stage3_steering (project row), stage 3 ΔI/I at full scale | at most 0.45 | 0.16 to 0.37 | all five | E | met |
+| gain_spread (project row), offset samples' gain, mean ± 3σ | 13 to 19 V/V | 13.63 to 17.58 V/V | tt at -40 and 105 °C | E | met |
+| flow_violations, stock OpenROAD flow | 0 | 0 | slow and fast | E | met |
+| flow_setup_slack, 5% derate | at least 0 ns | 8.398 ns | slow and fast | E | met |
+| flow_hold_slack, 5% derate, clock pass included | at least 0 ns | 0.048 ns | slow and fast | E | met |
 
-The mismatch samples of the transfer deck at slow_cold and fast_cold, ten each, all run through since the decks start from zero (`signoff sim signoff/giraz.toml transfer --corner slow_cold,fast_cold --samples 10`, on the deck before its 21-cycle spacing). Their linearity is 0.83 to 1.67% at slow_cold, six of ten over 1%, and 0.51 to 0.95% at fast_cold. The linearity row is met at the nominal corners, and the row over mismatch is the work of its own issue.
+Both configurations end SIGNOFF PASS in run E, and signoff/pending is empty. Stage 3 now stores its own input offset on 0.5 pF series capacitors from stage 2 (docs/port.md, section 2a), which took linearity over mismatch at slow_cold from 0.83 to 1.67% (ten transfer samples of the design before it) to 0.62 to 0.75%. Each transfer run prints the differentials at D2 and D3 at the end of the first auto-zero: over the ten slow_cold samples their sigmas are 4.9 mV and 3.2 mV. The gain is about 4% lower than before (14.74 to 17.13 V/V), because C_3 divides with stage 3's gate and G3's wiring.
 
-The planted faults are caught in the same run. The start-up kick left out of the bias fails startup. Stage 2's loads drawn at the degeneration's length fail function_tt, and move the model's gain with the transistors' to 8.01 V/V (`signoff sim` of the model bench at tt on a patched copy, earlier release). The clamp capacitors wired without the stage 3 crossing fail the core's LVS, AZC released before AZ1 fails seq_bench, and a sequencer that restarts its count after the power-up fails seq_cases. One planted case is a listed miss: tests/faults/pgate_reset_parallel.patch drives the domain's reset beside the isolation again (design review G2), and with it AZ1, AZC and ZERO still peak at only 1.2 to 1.8 mV after RST_N in step 13 at all five corners, as without it (`signoff sim` of pgate_entry on a patched copy). The domain's reset reaches those outputs through the synchroniser and the output flops 0.56 ns (fast_hot) to 1.28 ns (slow_cold) after the isolation holds, so the race cannot show on this gate netlist. The patch has no fault entry, and CI does not run it.
+The planted faults are caught in the same run. The start-up kick left out of the bias fails startup. Stage 2's loads drawn at the degeneration's length fail function_tt. The clamp capacitors wired without the stage 3 crossing fail the core's LVS, AZC released before AZ1 fails seq_bench, and a sequencer that restarts its count after the power-up fails seq_cases. One planted case is a listed miss: tests/faults/pgate_reset_parallel.patch drives the domain's reset beside the isolation again (design review G2), and with it AZ1, AZC and ZERO still peak at only 1.2 to 1.8 mV after RST_N in step 13 at all five corners, as without it (`signoff sim` of pgate_entry on a patched copy, before stage 3's storage). The domain's reset reaches those outputs through the synchroniser and the output flops 0.56 ns (fast_hot) to 1.28 ns (slow_cold) after the isolation holds, so the race cannot show on this gate netlist. The patch has no fault entry, and CI does not run it.
 
-The benches also print figures for the design review (docs/design_review.rst). The table below gives them from the earlier release's run unless a row names run A.
+The benches also print figures for the design review (docs/design_review.rst). The table below gives them from run E unless a row names another run.
 
 | figure | result | corners |
 |---|---|---|
 | AZ1 switch overdrive with G at D1 | 173 mV (slow_hot) to 601 mV (fast_cold) | all five |
 | G − D1 at AZ1 release | below 1 µV | all five |
-| hold switch, largest voltage between two terminals | 1.44 to 1.55 V | all five |
-| held output droop over the read window | 0.1 to 0.3 µV | all five |
-| stage gains 1, 2, 3 (chain bench) | 4.54 to 5.04, 1.93 to 2.04, 2.22 to 2.25 | all five |
-| load drops 1, 2, 3 at zero input | 0.361, 0.343, 0.308 V at tt; 0.536, 0.509, 0.450 V at fast_hot | all five |
-| smallest V_DS − V_DSAT of the stage 2 and 3 input devices at full scale (rule: 50 mV) | 54 mV (fast_hot) to 185 mV | all five |
-| stage 3 bleed V_SD − V_SDSAT at full scale | −5.7 mV (slow_cold) to 166 mV | all five |
-| smallest tail V_DS − V_DSAT at zero input | 6.8 mV (slow_hot) to 491 mV | all five |
-| change of stage 1's tail and gain from 1.08 to 1.32 V (bias bench) | tail 5.6 to 8.1%, gain 2.0 to 3.7% | all five |
-| chain gain cold over hot (chain bench) | 1.10 (ss), 1.13 (ff) | outer four |
-| whole-macro gain cold over hot (transfer bench, rule 1.15) | 1.12 (ss), 1.16 (ff) | outer four |
-| asleep at transistor level: pgate with header and clamp, sequencer domain behind the header | 0.083 µA, 0.0002 µA (run A) | fast_hot |
-| model stage gains 1, 2, 3 (model bench, extracted core) | 4.56 to 5.07, 1.93 to 2.04, 2.21 to 2.24 | all five |
+| hold switch, largest voltage between two terminals | 1.43 to 1.55 V | all five |
+| stage gains 1, 2, 3 (chain bench, stage 3 with its divider) | 4.54 to 5.04, 2.06 to 2.19, 2.07 to 2.13 | all five |
+| stage 3 divider of C_3 (chain bench, schematic) | 0.961 to 0.970 | all five |
+| load drops 1, 2, 3 at zero input | 0.361, 0.346, 0.336 V at tt; 0.536, 0.513, 0.492 V at fast_hot | all five |
+| smallest V_DS − V_DSAT of the stage 2 and 3 input devices at full scale (rule: 50 mV) | −2.1 mV (stage 3, fast_hot) to 159 mV | all five |
+| stage 3 bleed V_SD − V_SDSAT at full scale (rule: 20 mV with the 3σ offset) | 8.8 mV (slow_cold) to 209 mV | all five |
+| smallest tail V_DS − V_DSAT at zero input (rule: 30 mV where the drops allow) | 17.8 mV (stage 3, slow_hot) to 494 mV | all five |
+| change of stage 1's tail and gain from 1.08 to 1.32 V (bias bench) | tail 5.6 to 8.1%, gain 2.0 to 3.7%, earlier release | all five |
+| whole-macro gain cold over hot (transfer bench, rule 1.15) | 1.15 (ss), 1.18 (ff) | outer four |
+| asleep at transistor level: pgate with header and clamp, sequencer domain behind the header | 0.083 µA, 0.0002 µA | fast_hot |
+| model stage gains 1, 2, 3 (model bench, extracted core) | 4.56 to 5.07, 2.06 to 2.19, 1.99 to 2.06 | all five |
+| held output droop over the read window | 0 to 0.2 µV | all five |
 
 signoff/pending lists every row that is not met or not built, with its reason. Nothing else is skipped. The sweeps outside CI are in docs/sweeps.md. The figure below shows the seven held outputs of the transfer bench at each corner and their deviation from the best-fit line. It is written by docs/plot_transfer.py.
 
@@ -121,28 +123,27 @@ make sim     # the function bench at tt: held outputs, span, gain and active pow
 make test    # what CI runs: unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `make sim` and `make test` build what they need on a fresh clone: the sequencer (`make rtl`), the core's layout (`make gds`) and a Python environment in build/venv with numpy, scipy, matplotlib and pytest from PyPI, which the Makefile puts first on PATH, because the model bench runs `python3` and needs numpy and scipy. If a pip install fails half-way, delete build/venv before the next try. On a fresh clone of commit bf64ba7 with an empty HOME, `make sim` built the environment, the sequencer and the core's layout and ran the function bench at tt in 6 min 9 s (held span 466.5 mV, active power 231.5 µW), beside a CI run on the same machine. `bash .ci/run` installs make, Icarus and python3-venv from Debian when they are missing and runs `make test`. The flow needs the OpenROAD flow in $FLOW_HOME, and the plot tests need $PYTHON_EXE, a Python with the klayout module.
+`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `make sim` and `make test` build what they need on a fresh clone: the sequencer (`make rtl`), the core's layout (`make gds`) and a Python environment in build/venv with numpy, scipy, matplotlib and pytest from PyPI, which the Makefile puts first on PATH, because the model bench runs `python3` and needs numpy and scipy. If a pip install fails half-way, delete build/venv before the next try. On a fresh clone of commit 74fc8b9 with an empty HOME, `make sim` built the environment, the sequencer and the core's layout and ran the function bench at tt in 2 min 36 s (held span 457.0 mV, active power 231.7 µW), beside a sweep on the same machine. `bash .ci/run` installs make, Icarus and python3-venv from Debian when they are missing and runs `make test`. The flow needs the OpenROAD flow in $FLOW_HOME, and the plot tests need $PYTHON_EXE, a Python with the klayout module.
 
 ## 5 Simulation time
 
-Every bench runs one ngspice process per corner and sample, with `set num_threads=1`. The table gives the runs of each bench in CI and the wall time of one run beside others on 8 cores (load 5 to 10), from `signoff sim` runs of this commit's decks or of decks that differ from them only in their stop time.
+Every bench runs one ngspice process per corner and sample, with `set num_threads=1`. The table gives the runs of each bench in run E and the wall time of its longest run beside the others on 8 cores.
 
-| bench | runs | wall time of one run |
+| bench | runs | longest run |
 |---|---|---|
-| wake (pgate and gate netlist, four scenarios of 3.9 to 5.4 µs) | 16 | 7.5 to 11.5 min at slow_cold, 6 to 9 min at fast_hot |
-| transfer (pgate, 15.0 µs) | 7 | 7 min 14 s at slow_cold |
-| sleep (pgate and gate netlist) | 1 | about 10 min |
-| pgate_poweron (pgate and gate netlist, 11.2 µs ramp) | 2 | about 6 min |
-| model | 5 | 5 min 53 s at slow_cold |
-| pgate_entry, pgate (pgate and gate netlist) | 2 each | 3 to 5 min |
-| wakeup (pgate, 6.8 µs) | 5 | 3 min 2 s at slow_cold |
-| function (pgate, 6.4 µs) | 5 | 2 min 51 s at slow_cold |
-| offset | 60 | under 1 min a sample |
-| noise, startup, azloop, bias, chain, core | 3 to 5 | seconds |
-| seq (RTL and gate netlist) | 1 | 16 s |
-| flow (stock OpenROAD flow) | 1 | 76 s |
+| sleep (pgate and gate netlist, 8.8 µs) | 1 | 6 min 42 s at fast_hot |
+| wake (pgate and gate netlist, scenarios of 3.9 to 5.4 µs) | 12 | 5 min 23 s (slow_cold, launch 0.2 ns, scenario 2) |
+| pgate_poweron (pgate and gate netlist, 11.2 µs ramp) | 2 | 4 min 27 s at fast_hot |
+| transfer (pgate, 15.0 µs), with the input-range rows and 20 mismatch samples | 27 | 3 min 46 s (fast_hot, INN at +20 mV) |
+| model | 5 | 3 min 29 s at slow_cold |
+| pgate_entry, pgate (pgate and gate netlist) | 2 each | 3 min 9 s, 2 min 19 s at slow_cold |
+| wakeup (pgate, 6.8 µs) | 5 | 1 min 58 s at fast_cold |
+| function (pgate, 6.4 µs) | 5 | 1 min 55 s at fast_cold |
+| offset | 60 | 20 s a sample |
+| flow (stock OpenROAD flow) | 1 | 54 s |
+| noise, startup, azloop, bias, chain, seq, seqcases, core | 1 to 5 | seconds |
 
-The wake runs are the longest, and signoff starts benches in the order of the spec rows, so the project's wake rows start late. Run D took 62 min 48 s of wall time (3,768 s, 345 CPU-minutes), of which the spec group took 59 min, and ended SIGNOFF PASS for both configurations. Each CI run prints its own wall time at its end. CI is over its 30-minute aim: the transistor-level wake, with the sequencer's kit cells and pgate in sixteen runs, costs about as much as every other bench together.
+Run E took 32 min (1,919 s of wall time, 227 CPU-minutes of simulation) and ended SIGNOFF PASS for both configurations; its longest run is the sleep bench's. Each CI run prints its own wall time at its end. Against run D (62 min 48 s) three changes cut it, with the same figures: the two RST_N scenarios of the wake bench run at one launch, because their cases do not depend on where START falls in the cycle (12 wake runs, not 16); the d_cosim decks keep ngspice's trtol of 7, which ngspice otherwise lowers to 1 for the whole circuit when a deck holds an XSPICE device (`set xtrtol=7` in signoff/giraz.toml, about a quarter fewer time points; held spans moved by at most 30 µV and linearity by at most 0.0013% at the five corners, `signoff sim` of each bench); and the wake deck takes the default trtol in place of its own 2. The mismatch row added 20 transfer runs.
 
 ## 6 Files
 
