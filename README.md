@@ -81,7 +81,7 @@ The figures below come from run E, the clean-clone CI run (`bash .ci/run`, empty
 | flow_setup_slack, 5% derate | at least 0 ns | 8.398 ns | slow and fast | E | met |
 | flow_hold_slack, 5% derate, clock pass included | at least 0 ns | 0.048 ns | slow and fast | E | met |
 
-Both configurations end SIGNOFF PASS in run E, and signoff/pending is empty. Stage 3 now stores its own input offset on 0.5 pF series capacitors from stage 2 (docs/port.md, section 2a), which took linearity over mismatch at slow_cold from 0.83 to 1.67% (ten transfer samples of the design before it) to 0.62 to 0.75%. Each transfer run prints the differentials at D2 and D3 at the end of the first auto-zero: over the ten slow_cold samples their sigmas are 4.9 mV and 3.2 mV. The gain is about 4% lower than before (14.74 to 17.13 V/V), because C_3 divides with stage 3's gate and G3's wiring.
+Both configurations end SIGNOFF PASS in run E, and signoff/pending is empty. Stage 3 now stores its own input offset on 0.5 pF series capacitors from stage 2 (docs/port.md, section 2a), which took linearity over mismatch at slow_cold from 0.83 to 1.67% (ten transfer samples of the design before it) to 0.62 to 0.75%. Each transfer run prints the differentials at D2 and D3 at the end of the first auto-zero: over the ten slow_cold samples their sigmas are 4.9 mV and 3.2 mV. The gain is about 4% lower than before (14.74 to 17.13 V/V), because C_3 divides with stage 3's gate and G3's wiring. Over 100 samples (`make sweep-offset`, docs/sweeps.md) the offset reaches −257 to +274 µV at 105 °C, with sigmas 11 and 13% above the design before, so the stretch goal holds only for the row's 30 samples.
 
 The planted faults are caught in the same run. The start-up kick left out of the bias fails startup. Stage 2's loads drawn at the degeneration's length fail function_tt. The clamp capacitors wired without the stage 3 crossing fail the core's LVS, AZC released before AZ1 fails seq_bench, and a sequencer that restarts its count after the power-up fails seq_cases. One planted case is a listed miss: tests/faults/pgate_reset_parallel.patch drives the domain's reset beside the isolation again (design review G2), and with it AZ1, AZC and ZERO still peak at only 1.2 to 1.8 mV after RST_N in step 13 at all five corners, as without it (`signoff sim` of pgate_entry on a patched copy, before stage 3's storage). The domain's reset reaches those outputs through the synchroniser and the output flops 0.56 ns (fast_hot) to 1.28 ns (slow_cold) after the isolation holds, so the race cannot show on this gate netlist. The patch has no fault entry, and CI does not run it.
 

@@ -4,15 +4,16 @@ giraz is a duty-cycled differential sense amplifier for the low-side shunt of a 
 
 ## 1 Features
 
-- Gain 15.6 V/V typical, 14.7 to 17.1 V/V at the five corners and 14.5 to 17.8 V/V over process, supply and temperature
+- Gain 15.3 V/V typical, 14.2 to 16.7 V/V at the five corners and 13.7 to 17.6 V/V over process, supply and temperature
 - Hybrid offset cancellation: input offset storage on stages 1 and 3, output offset storage with correlated double sampling after stage 3
-- Residual offset within ±280 µV (mean ± 3σ) from -40 to 105 °C, before trim
-- Input-referred noise 58 µV rms at most per sample at 105 °C (estimate)
+- Linearity within 0.7% at the five corners and within 0.84% (mean + 3σ) over mismatch at the cold corners
+- Residual offset within ±280 µV (mean ± 3σ, 100 samples) from -40 to 105 °C, before trim
+- Input-referred noise 57 µV rms at most per sample at 105 °C (estimate)
 - Held output valid 1.85 µs after the clock edge that samples START, from power-down
 - 231 µW while converting, 0.49 µW average at 1 kS/s (model, tt)
 - One supply of 1.08 to 1.32 V, -40 to 105 °C
 - Synchronous sequencer on a free-running 10 MHz clock, power-gated while asleep: its kit cells sit on an internal supply behind a PMOS header, and an always-on transistor-level block (pgate) keeps the sleep state, passes the clock and isolates the outputs
-- Analog core of 8,320 µm², drawn and extracted
+- Analog core of 10,579 µm², drawn and extracted
 
 ## 2 Description
 
@@ -46,7 +47,7 @@ The macro has the pins below.
 
 ## 4 Absolute maximum ratings
 
-The macro adds no rating of its own to those of the PDK's low-voltage core devices and standard cells, which apply to every pin. It was simulated only inside the recommended operating conditions of section 5. The bootstrapped hold switch sees at most 1.55 V between any two of its terminals (function bench at the five corners, run S of section 11).
+The macro adds no rating of its own to those of the PDK's low-voltage core devices and standard cells, which apply to every pin. It was simulated only inside the recommended operating conditions of section 5. The bootstrapped hold switch sees at most 1.55 V between any two of its terminals (function bench at the five corners, run E of section 11).
 
 ## 5 Recommended operating conditions
 
@@ -82,39 +83,40 @@ The electrical characteristics are given below. VCLAMP is 0.95 V, the source is 
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| gain, best-fit slope | seven points, -15 to +15 mV | 14.74 | 15.60 | 17.13 | V/V | extracted, S |
-| gain over temperature and supply | tt, ss, ff at -40, 25, 105 °C and 1.08, 1.32 V | 14.48 | | 17.76 | V/V | extracted, T |
-| gain spread, mean ± 3σ | tt, 30 mismatch samples, -40 °C | 15.94 | 16.93 | 17.93 | V/V | extracted, S |
-| gain spread, mean ± 3σ | tt, 30 mismatch samples, 105 °C | 13.99 | 14.58 | 15.17 | V/V | extracted, S |
-| linearity, largest deviation from the best-fit line | -15 to +15 mV, in % of the output at 15 mV | 0.24 | 0.38 | 0.94 | % | extracted, S |
-| held span, output at +15 mV less output at -15 mV | sequencer in d_cosim under Icarus | 441.3 | 466.4 | 511.2 | mV | extracted, S |
-| residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, -40 °C | −182 | | +227 | µV | extracted, S |
-| residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, 105 °C | −219 | | +273 | µV | extracted, S |
-| residual offset, mean magnitude + 3σ | tt, 100 mismatch samples, -40 °C | | | 249 | µV | extracted, O |
-| residual offset, mean magnitude + 3σ | tt, 100 mismatch samples, 105 °C | | | 295 | µV | extracted, O |
-| input-referred noise of one sample | tt, slow_hot and fast_hot at 105 °C; estimate from .noise plus kT/C | 55.0 | 56.6 | 58.0 | µV rms | extracted, S |
-| input-referred noise of one sample | five corners at their own temperature; estimate | 41.2 | 49.4 | 59.1 | µV rms | model, S |
-| active power, clamp release to hold | every block awake | 135.5 | 231.5 | 419.9 | µW | extracted, D |
-| sleep current, whole macro | fast_hot, asleep with CLK running | | | 0.224 | µA | extracted, pgate and sequencer at transistor level, A |
-| sleep current, analog blocks | fast_hot | | | 0.141 | µA | extracted, A |
-| sleep current, pgate with header and clamp | fast_hot, CLK running | | | 0.083 | µA | schematic, A |
-| sleep current, sequencer domain behind the header | fast_hot | | | 0.0002 | µA | kit cells at transistor level, A |
-| wake edge to VALID | START sampled asleep, every corner | 1,850.9 | 1,851.1 | 1,851.5 | ns | D |
-| wake edge to PD falling | every corner | 0.25 | 0.37 | 0.63 | ns | A, B |
-| sequencer domain power-up, wake edge to domain running | slow_cold and fast_hot | | 101.2 | | ns | D |
-| reset release after VDD_SEQ reaches 95% of VDD | slow_cold and fast_hot, 10 MHz | 60.6 | | | ns | D |
-| CLK, START and KEEP pass delays into the domain | slow_cold and fast_hot, rising and falling | 0.133 | | 0.885 | ns | schematic, D |
-| VDD_SEQ droop at a domain clock edge | slow_cold and fast_hot | | | 3.43 | % of VDD | D |
-| average power at 1 kS/s | | 0.287 | 0.485 | 1.13 | µW | model, D |
-| wake-up error | first held output, read after VALID, against a later conversion, from power-on | 0.0009 | 0.0012 | 0.0067 | % | extracted, D |
-| bias start-up, within 1% of final | bias alone, after PD release or a 10 µs supply ramp | 181 | 186 | 263 | ns | schematic, S |
-| stage 1 phase margin in its auto-zero loop | bias and stages 1 and 2 | 98.5 | 99.1 | 99.9 | ° | schematic, S |
-| chain settling, last 100 ns before hold | core alone, driven by the sequence | 0.0004 | 0.0012 | 0.014 | % | extracted core, S (core) |
-| bias current change from 1.08 V to 1.32 V | each corner's process and temperature | 0.18 | 0.21 | 0.32 | % | schematic, S |
-| held output droop over the read window | 1 µs after PD | | 0.1 | 0.3 | µV | extracted, S |
-| model gain error against the transistors | two conversions at ±10 mV | 0.0005 | 0.0005 | 0.22 | % | model and extracted, D |
+| gain, best-fit slope | seven points, -15 to +15 mV | 14.15 | 15.27 | 16.72 | V/V | extracted, E |
+| gain over temperature and supply | tt, ss, ff at -40, 25, 105 °C and 1.08, 1.32 V | 13.67 | | 17.64 | V/V | extracted, T |
+| gain spread, mean ± 3σ | tt, 30 mismatch samples, -40 °C | 15.76 | 16.67 | 17.58 | V/V | extracted, E |
+| gain spread, mean ± 3σ | tt, 30 mismatch samples, 105 °C | 13.63 | 14.17 | 14.72 | V/V | extracted, E |
+| linearity, largest deviation from the best-fit line | -15 to +15 mV, in % of the output at 15 mV | 0.23 | 0.33 | 0.68 | % | extracted, E |
+| linearity over mismatch, mean + 3σ | 10 mismatch samples at slow_cold, at fast_cold | | | 0.84 | % | extracted, E |
+| held span, output at +15 mV less output at -15 mV | sequencer in d_cosim under Icarus | 422.7 | 457.0 | 499.5 | mV | extracted, E |
+| residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, -40 °C | −175 | | +192 | µV | extracted, E |
+| residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, 105 °C | −200 | | +227 | µV | extracted, E |
+| residual offset, mean magnitude + 3σ | tt, 100 mismatch samples, -40 °C | | | 279 | µV | extracted, O |
+| residual offset, mean magnitude + 3σ | tt, 100 mismatch samples, 105 °C | | | 337 | µV | extracted, O |
+| input-referred noise of one sample | tt, slow_hot and fast_hot at 105 °C; estimate from .noise plus kT/C | 53.9 | 55.4 | 56.9 | µV rms | extracted, E |
+| input-referred noise of one sample | five corners at their own temperature; estimate | 40.0 | 48.3 | 58.1 | µV rms | model, E |
+| active power, clamp release to hold | every block awake | 135.7 | 231.7 | 420.4 | µW | extracted, E |
+| sleep current, whole macro | fast_hot, asleep with CLK running | | | 0.225 | µA | extracted, pgate and sequencer at transistor level, E |
+| sleep current, analog blocks | fast_hot | | | 0.141 | µA | extracted, E |
+| sleep current, pgate with header and clamp | fast_hot, CLK running | | | 0.083 | µA | schematic, E |
+| sleep current, sequencer domain behind the header | fast_hot | | | 0.0002 | µA | kit cells at transistor level, E |
+| wake edge to VALID | START sampled asleep, every corner | 1,850.9 | 1,851.1 | 1,851.5 | ns | E |
+| wake edge to PD falling | every corner | 0.24 | 0.37 | 0.64 | ns | E |
+| sequencer domain power-up, wake edge to domain running | slow_cold and fast_hot | 100.5 | | 101.2 | ns | E |
+| reset release after VDD_SEQ reaches 95% of VDD | slow_cold and fast_hot, 10 MHz | 60.6 | | | ns | E |
+| CLK, START and KEEP pass delays into the domain | slow_cold and fast_hot, rising and falling | 0.133 | | 0.885 | ns | schematic, E |
+| VDD_SEQ droop at a domain clock edge | slow_cold and fast_hot | | | 3.44 | % of VDD | E |
+| average power at 1 kS/s | | 0.290 | 0.486 | 1.14 | µW | model, E |
+| wake-up error | first held output, read after VALID, against a later conversion, from power-on | 0.0007 | 0.0007 | 0.0064 | % | extracted, E |
+| bias start-up, within 1% of final | bias alone, after PD release or a 10 µs supply ramp | 181 | 186 | 263 | ns | schematic, E |
+| stage 1 phase margin in its auto-zero loop | bias and stages 1 and 2 | 98.1 | 98.6 | 99.4 | ° | schematic, E |
+| chain settling, last 100 ns before hold | core alone, driven by the sequence | 0.0005 | 0.0016 | 0.032 | % | extracted core, E (core) |
+| bias current change from 1.08 V to 1.32 V | each corner's process and temperature | 0.18 | 0.21 | 0.32 | % | schematic, E |
+| held output droop over the read window | 1 µs after PD | | 0 | 0.2 | µV | extracted, E |
+| model gain error against the transistors | two conversions at ±10 mV | 0.13 | 0.13 | 0.22 | % | model and extracted, E |
 
-The sleep current at fast_hot is 0.224 µA against the specification's 1 µA: the sequencer's kit cells, which leaked 1.219 µA on VDD, sit behind pgate's header, and the domain then draws 0.2 nA. The transistor-level wake with its race cases, RST_N during the power-up and RST_N in cycle 14 runs at slow_cold and fast_hot, each START launched 0.2 ns and 5 ns after its clock edge (run D). The offset at 105 °C misses the 250 µV stretch goal, which gates nothing. Every other figure meets its limit. The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.668, 16.681, 14.788, 17.231 and 14.861 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.668, 16.677, 14.777, 17.270 and 14.851 V/V from the transistors (run D).
+The sleep current at fast_hot is 0.225 µA against the specification's 1 µA: the sequencer's kit cells, which leaked 1.219 µA on VDD, sit behind pgate's header, and the domain then draws 0.2 nA. The transistor-level wake with its race cases runs at slow_cold and fast_hot with each START launched 0.2 ns and 5 ns after its clock edge, and RST_N during the power-up and in cycle 14 at one launch (run E). Linearity over mismatch holds because stage 3 stores its own input offset (section 2): over ten samples it reaches 0.75% at slow_cold (mean 0.688%, σ 0.049%) and 0.56% at fast_cold (mean 0.495%, σ 0.042%). Every figure meets its limit. The offset meets the 250 µV stretch goal in run E's 30 samples but not over 100 samples at 105 °C (run O, 274 µV). The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.354, 16.591, 14.390, 16.847 and 14.278 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.333, 16.562, 14.358, 16.826 and 14.248 V/V from the transistors (run E).
 
 ## 7 Typical performance
 
@@ -124,37 +126,37 @@ The plots below are written by the generators named under each. Each names the r
 
 ![transfer](transfer.png)
 
-Held outputs of the transfer bench at the five corners and their deviation from each corner's best-fit line, extracted core, run S (docs/plot_transfer.py).
+Held outputs of the transfer bench at the five corners and their deviation from each corner's best-fit line, extracted core, run E (docs/plot_transfer.py).
 
 ### 7.2 Gain over temperature and supply
 
 ![gain over temperature](gain_temperature.png)
 
-Best-fit gain at tt, ss and ff from -40 to 105 °C at 1.08 and 1.32 V, extracted core, run T (docs/plot_datasheet.py gain). The gain falls 1.11 to 1.19 times from -40 to 105 °C at one process and supply, and rises 2 to 8% from 1.08 to 1.32 V.
+Best-fit gain at tt, ss and ff from -40 to 105 °C at 1.08 and 1.32 V, extracted core, run T (docs/plot_datasheet.py gain). The gain falls 1.14 to 1.21 times from -40 to 105 °C at one process and supply, and rises 2 to 8% from 1.08 to 1.32 V.
 
 ### 7.3 Residual offset
 
 ![offset histogram](offset_histogram.png)
 
-Input-referred offset after auto-zero, 100 mismatch samples at each temperature end, tt, extracted core, run O (docs/plot_datasheet.py offset). The means are +6.0 µV and +6.4 µV and the sigmas 66.4 µV and 78.3 µV at -40 and 105 °C.
+Input-referred offset after auto-zero, 100 mismatch samples at each temperature end, tt, extracted core, run O (docs/plot_datasheet.py offset). The means are +6.2 µV and +8.5 µV and the sigmas 73.4 µV and 88.6 µV at -40 and 105 °C.
 
 ### 7.4 Wake-up
 
 ![wake-up](wakeup.png)
 
-Held differential output from power-down at +15 mV with KEEP high, tt, extracted core (docs/plot_datasheet.py wakeup, a rerun of run S's wakeup deck with its waveform written out). The output is held from 1.8 µs after PD falls. The dips at each later conversion are the track phase, when the output follows the chain again.
+Held differential output from power-down at +15 mV with KEEP high, tt, extracted core (docs/plot_datasheet.py wakeup, a rerun of run E's wakeup deck with its waveform written out). The output is held from 1.8 µs after PD falls. The dips at each later conversion are the track phase, when the output follows the chain again.
 
 ### 7.5 Input-referred noise spectrum
 
 ![noise spectrum](noise_spectrum.png)
 
-Input-referred noise density at the hold instant before and after the correlated double sample, tt, model, run S (docs/plot_model.py). The double sample between clamp release and hold (0.8 µs) suppresses flicker noise by 4 sin²(π f T_d) and keeps the white noise, which the hold samples fold into the band below the sample rate.
+Input-referred noise density at the hold instant before and after the correlated double sample, tt, model, run E (docs/plot_model.py). The double sample between clamp release and hold (0.8 µs) suppresses flicker noise by 4 sin²(π f T_d) and keeps the white noise, which the hold samples fold into the band below the sample rate.
 
 ### 7.6 Average power against sample rate
 
 ![average power](power_rate.png)
 
-Average supply power against sample rate, tt, model, run S (docs/plot_model.py). Below about 400 S/s the sleep power (0.18 µW) dominates, and above it the energy of each conversion (472 pJ at tt).
+Average supply power against sample rate, tt, model, run E (docs/plot_model.py). Below about 10 S/s the sleep power (0.004 µW at tt) dominates, and above it the energy of each conversion (482 pJ at tt).
 
 ## 8 Timing and ADC interface
 
@@ -183,12 +185,12 @@ The sequencer is rtl/giraz_seq.sv, a counter with registered phase outputs and a
 
 | check | result | run |
 |---|---|---|
-| reference-model bench, constrained-random and directed stimulus, RTL and gate netlist | 0 failures in 783,398 checks each | A (seq) |
-| reset test, outputs unknown after RST_N falls, RTL and gate netlist | 0 in about 1.06 million sampled outputs each | S (seq) |
-| directed cases of the design review | 0 failed checks | S (seqcases) |
-| stock OpenROAD flow, routing, antenna, slew, capacitance and fanout violations | 0 | S (flow) |
-| worst setup slack, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries, 5% derate, pgate's clock pass as source latency (0.12 to 0.90 ns, measured 0.133 to 0.885 ns by pgate's bench) | 8.398 ns | D (flow) |
-| worst hold slack, same corners and derate | 0.048 ns (fast) | D (flow) |
+| reference-model bench, constrained-random and directed stimulus, RTL and gate netlist | 0 failures in 783,398 checks each | E (seq) |
+| reset test, outputs unknown after RST_N falls, RTL and gate netlist | 0 in about 1.06 million sampled outputs each | E (seq) |
+| directed cases of the design review | 0 failed checks | E (seqcases) |
+| stock OpenROAD flow, routing, antenna, slew, capacitance and fanout violations | 0 | E (flow) |
+| worst setup slack, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries, 5% derate, pgate's clock pass as source latency (0.12 to 0.90 ns, measured 0.133 to 0.885 ns by pgate's bench) | 8.398 ns | E (flow) |
+| worst hold slack, same corners and derate | 0.048 ns (fast) | E (flow) |
 
 The routed block holds 101 cells without fill in a 103.9 × 103.9 µm die (1,557 µm² of cells, 35% of the core). Its setup figure is set by the 10 ns bound on RST_N to the synchroniser, and the register paths keep about 49 ns.
 
@@ -198,7 +200,7 @@ The routed sequencer, from the flow's final GDS (flow/plot_routed.py).
 
 ## 10 Layout
 
-The analog core (C_IN, the three stages and the clamp) is drawn by layout/core.py with the PDK's PCells in 66.8 × 124.6 µm (8,320 µm²). It has no DRC error and matches its schematic in LVS (run S, core). The two sides are mirror images about the vertical axis, the stage 1 pair is common-centroid with dummies, every load and degeneration resistor is two interdigitated series halves, and the C_IN and C_CL pairs sit side by side. The bias, drivers, input switches and follower are not drawn yet.
+The analog core (C_IN, the three stages with stage 3's offset storage, and the clamp) is drawn by layout/core.py with the PDK's PCells in 70.0 × 151.1 µm (10,579 µm²). It has no DRC error and matches its schematic in LVS (run E, core). The two sides are mirror images about the vertical axis, the stage 1 pair is common-centroid with dummies, every load and degeneration resistor is two interdigitated series halves, and the C_IN, C_CL and C_3 pairs each sit side by side. The bias, drivers, input switches and follower are not drawn yet.
 
 ![core layout](core_layout.png)
 
@@ -206,17 +208,18 @@ The drawn core (layout/plot_core.py).
 
 ## 11 Verification
 
-Each figure of this datasheet names one of the runs below. Run D reproduced the figures of runs S and A that it covers (span, gain, linearity, offset, noise, sleep, start-up, stability, bias and core figures) to the digits printed here; rows whose figures moved name D. Run S is `make test` of the release before the power-gated sequencer (commit 876af03); its figures stand where neither the analog circuits nor their benches have changed since, and run A reproduced those it covers. Runs A, B and C were made on 2026-12-22 for the power-gated sequencer. Runs T, O and P were made for the earlier release.
+Each figure of this datasheet names one of the runs below. Run E is the clean-clone CI run of the design with stage 3's offset storage, and runs T and O are the sweeps of the same commit; every figure of the electrical characteristics comes from them, except those that name another run.
 
 | run | command | what it simulates |
 |---|---|---|
 | S | `make test` (`signoff run` on signoff/giraz.toml and signoff/core.toml) | every row at its corners, the mismatch samples, the model bench, the sequencer benches and flow, and the four planted faults |
-| T | `make sweep-transfer` | the transfer bench at tt, ss and ff, -40, 25 and 105 °C, 1.08 and 1.32 V |
-| O | `make sweep-offset` | the offset bench at 100 mismatch samples at -40 and 105 °C |
+| T | `make sweep-transfer` on commit 74fc8b9 | the transfer bench at tt, ss and ff, -40, 25 and 105 °C, 1.08 and 1.32 V |
+| O | `make sweep-offset` on commit 74fc8b9 | the offset bench at 100 mismatch samples at -40 and 105 °C |
 | P | `signoff sim signoff/giraz.toml sleep --corner tt` | the sleep bench at tt, before the power-gated sequencer |
 | A | `signoff run signoff/giraz.toml --only spec` on commit 5ba6dec, before pgate's reset order and the decks' start from zero | every spec row; slow_cold of function, transfer and wakeup stalled there, and the model bench found no scipy on PATH |
 | B | ngspice on the decks that run A wrote, with that commit's bench options | function, transfer and wakeup at slow_cold; the wake deck at fast_hot, both launches |
 | C | `sh flow/run.sh` of commit 5ba6dec's successor | the sequencer through the stock flow, before the constraints took pgate's measured passes |
 | D | `bash .ci/run` on a clean clone of commit bf64ba7 with an empty HOME (2026-12-23) | every row of both configurations, the wake in four scenarios, pgate's own benches, the input-range rows and the planted faults; every deck with pgate starts from zero with clock edges in segments |
+| E | `bash .ci/run` on a clean clone of commit 74fc8b9 with an empty HOME (2026-12-23) | every row of both configurations with stage 3's offset storage drawn and extracted, the linearity rows over mismatch, the wake in four scenarios, pgate's own benches and the planted faults; 32 min of wall time |
 
-In run S, `signoff run` ends SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, because the sleep current at fast_hot stands in signoff/pending. Four planted faults are caught in the same run: the bias start-up kick left out (startup fails), stage 2's loads drawn at the degeneration's length (function_tt fails, and the model bench gives 8.01 V/V against 8.01 V/V from the transistors, against 15.67 V/V without the fault), the clamp capacitors wired without the stage 3 crossing (the core's LVS fails), and AZC released before AZ1 (the sequencer's reference-model bench fails). Not simulated: the bias, drivers, input switches and follower as drawn layout, the sequencer's routed parasitics in the sleep bench, and linearity in the model.
+In run E, `signoff run` ends SIGNOFF PASS for the core and for the macro, with signoff/pending empty. Four planted faults of the macro and one of the core are caught in the same run: the bias start-up kick left out (startup fails), stage 2's loads drawn at the degeneration's length (function_tt fails), AZC released before AZ1 (the sequencer's reference-model bench fails), a sequencer that restarts its count after the power-up (seq_cases fails), and the clamp capacitors wired without the stage 3 crossing (the core's LVS fails). Not simulated: the bias, drivers, input switches, follower and pgate as drawn layout, the sequencer's routed parasitics in the sleep bench, and linearity in the model.
