@@ -233,7 +233,7 @@ class Row:
 
     def centred(self, units, swap_nets=False, gap=UNIT):
         """Places the P side of units to end gap / 2 left of x = 0."""
-        span = sum(self.width(unit) for unit in units) + UNIT * (len(units) - 1)
+        span = group_width(units)
         return self.group(-span - gap / 2, units, swap_nets)
 
     @staticmethod
@@ -305,6 +305,19 @@ def join(net, taps=(), ys=(), both=False):
 # ----------------------------------------------------------------------------
 # Resistors and capacitors
 # ----------------------------------------------------------------------------
+
+def group_width(units):
+    return sum(Row.width(unit) for unit in units) + UNIT * (len(units) - 1)
+
+
+def switch_group(row, x, units):
+    """Switch units placed at x and mirrored, each copy in an n-well of its own."""
+    row.group(x, units)
+    span = group_width(units)
+    depth = max(unit[2] if unit[0] == "mos" else unit[3] for unit in units)
+    for x0 in (x, -x - span):
+        box("NWell", x0 - 0.6, row.top - depth - 0.6, x0 + span + 0.6, row.top + 0.31)
+
 
 def resistor(w, l, x, y):
     """rppd centred on (x, y); returns its two contact centres."""
@@ -407,14 +420,10 @@ az = [("mos", "pmos", *MOS["stage1.dummy"], ["AZ1"], ["GP", "GP"]),
 cl = [("mos", "pmos", *MOS["clamp.dummy"], ["AZC"], ["XP", "XP"]),
       ("mos", "pmos", *MOS["clamp.switch"], ["AZC_B"], ["XP", "VCLAMP"]),
       ("tap", "n", 0.5, 1.0, "VDD")]
-x_az = -MIDDLE / 2 - sum(Row.width(unit) for unit in az) - UNIT * (len(az) - 1)
+x_az = -MIDDLE / 2 - group_width(az)
 x_cl = x_xp + 1.5
 for x, units in ((x_az, az), (x_cl, cl)):
-    switches.group(x, units)
-    span = sum(Row.width(unit) for unit in units) + UNIT * (len(units) - 1)
-    depth = max(unit[2] if unit[0] == "mos" else unit[3] for unit in units)
-    for x0 in (x, -x - span):
-        box("NWell", x0 - 0.6, switches.top - depth - 0.6, x0 + span + 0.6, switches.top + 0.31)
+    switch_group(switches, x, units)
 switches.finish()
 
 for net in ("AZ1", "AZ1_B", "AZC", "AZC_B"):
@@ -625,12 +634,7 @@ az3 = [("tap", "n", 0.5, 1.0, "D3P"),
        ("mos", "pmos", *MOS["stage3.switch"], ["AZ1_B"], ["D3P", "G3P"]),
        ("mos", "pmos", *MOS["stage3.dummy"], ["AZ1"], ["G3P", "G3P"])]
 x_g3 = x_array + 0.4
-span = sum(Row.width(unit) for unit in az3) + UNIT * (len(az3) - 1)
-depth = max(unit[2] if unit[0] == "mos" else unit[3] for unit in az3)
-x_az3 = -x_g3 - UNIT - span
-store.group(x_az3, az3)
-for x0 in (x_az3, -x_az3 - span):
-    box("NWell", x0 - 0.6, store.top - depth - 0.6, x0 + span + 0.6, store.top + 0.31)
+switch_group(store, -x_g3 - UNIT - group_width(az3), az3)
 store.finish()
 
 y_c3 = store.bottom - 2.4 - CAP3
