@@ -143,7 +143,7 @@ Every bench runs one ngspice process per corner and sample, with `set num_thread
 | flow (stock OpenROAD flow) | 1 | 54 s |
 | noise, startup, azloop, bias, chain, seq, seqcases, core | 1 to 5 | seconds |
 
-Run E took 32 min (1,919 s of wall time, 227 CPU-minutes of simulation) and ended SIGNOFF PASS for both configurations; its longest run is the sleep bench's. Run F, the same CI run of commit a17255a (documents and the sweep rule changed after run E), took 30 min (1,804 s) and gave every figure of run E to the printed digit. Each CI run prints its own wall time at its end. Against run D (62 min 48 s) three changes cut it, with the same figures: the two RST_N scenarios of the wake bench run at one launch, because their cases do not depend on where START falls in the cycle (12 wake runs, not 16); the d_cosim decks keep ngspice's trtol of 7, which ngspice otherwise lowers to 1 for the whole circuit when a deck holds an XSPICE device (`set xtrtol=7` in signoff/giraz.toml, about a quarter fewer time points; held spans moved by at most 30 µV and linearity by at most 0.0013% at the five corners, `signoff sim` of each bench); and the wake deck takes the default trtol in place of its own 2. The mismatch row added 20 transfer runs.
+Run E took 32 min (1,919 s of wall time, 227 CPU-minutes of simulation) and ended SIGNOFF PASS for both configurations; its longest run is the sleep bench's. Run F, the same CI run of commit a17255a (documents and the sweep rule changed after run E), took 30 min (1,804 s) and gave every figure of run E to the printed digit, and run G of commit eecd3ee (the layout script tidied, the same drawn shapes) took 29 min (1,752 s) with the same figures. Each CI run prints its own wall time at its end. Against run D (62 min 48 s) three changes cut it, with the same figures: the two RST_N scenarios of the wake bench run at one launch, because their cases do not depend on where START falls in the cycle (12 wake runs, not 16); the d_cosim decks keep ngspice's trtol of 7, which ngspice otherwise lowers to 1 for the whole circuit when a deck holds an XSPICE device (`set xtrtol=7` in signoff/giraz.toml, about a quarter fewer time points; held spans moved by at most 30 µV and linearity by at most 0.0013% at the five corners, `signoff sim` of each bench); and the wake deck takes the default trtol in place of its own 2. The mismatch row added 20 transfer runs.
 
 ## 6 Files
 
