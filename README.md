@@ -46,9 +46,9 @@ The figures below come from run E, the clean-clone CI run (`bash .ci/run`, empty
 | function_tt, held span for ±15 mV | 390 to 570 mV | 457.0 mV | tt | E | met |
 | function, held span for ±15 mV | 390 to 570 mV | 422.7 (fast_hot) to 499.5 mV (fast_cold) | all five | E | met |
 | gain, best-fit slope | 13 to 19 V/V | 14.15 (fast_hot) to 16.72 V/V (fast_cold) | all five | E | met |
-| linearity, deviation from best fit | at most 1% | 0.23 to 0.68% (0.681% at slow_cold) | all five | E | met |
-| linearity_mismatch (project row), mean + 3σ of 10 samples | at most 1% | 0.836% at slow_cold (mean 0.688%, σ 0.049%), 0.620% at fast_cold (mean 0.495%, σ 0.042%) | slow_cold, fast_cold | E | met |
-| power, active | at most 260 µW | 231.7 µW | tt | E | met |
+| linearity, deviation from the least-squares line through seven points | at most 1% | 0.23 to 0.68% (0.681% at slow_cold) | all five | E | met |
+| linearity_mismatch (project row), mean + 3σ of 10 samples, seven points each | at most 1% | 0.836% at slow_cold (mean 0.688%, σ 0.049%), 0.620% at fast_cold (mean 0.495%, σ 0.042%) | slow_cold, fast_cold | E | met |
+| power, active (clamp release to hold) | at most 260 µW | 231.7 µW | tt | E | met |
 | offset, mean ± 3σ, 30 samples | within ±600 µV | −200 to +227 µV | tt at -40 and 105 °C | E | met |
 | offset_stretch | within ±250 µV | +227 µV at 105 °C | tt | E | met (stretch) |
 | noise, input-referred, one sample | at most 180 µV rms | 53.9 to 56.9 µV | tt, slow_hot, fast_hot at 105 °C | E | met (estimate from .noise plus kT/C) |
@@ -104,7 +104,7 @@ The benches also print figures for the design review (docs/design_review.rst). T
 | model stage gains 1, 2, 3 (model bench, extracted core) | 4.56 to 5.07, 2.06 to 2.19, 1.99 to 2.06 | all five |
 | held output droop over the read window | 0 to 0.2 µV | all five |
 
-signoff/pending lists every row that is not met or not built, with its reason. Nothing else is skipped. The sweeps outside CI are in docs/sweeps.md. The figure below shows the seven held outputs of the transfer bench at each corner and their deviation from the best-fit line. It is written by docs/plot_transfer.py.
+signoff/pending lists every row that is not met or not built, with its reason. Nothing else is skipped. The sweeps outside CI are in docs/sweeps.md. The figure below shows the seven held outputs of the transfer bench at each corner and their deviation from the least-squares line through them. It is written by docs/plot_transfer.py.
 
 ![transfer](docs/transfer.png)
 
@@ -119,11 +119,11 @@ The drawn core is shown below (docs/core_layout.png, written by layout/plot_core
 The two commands are:
 
 ```
-make sim     # the function bench at tt: held outputs, span, gain and active power
+make sim     # the function bench at tt: held outputs, span, gain and active power (clamp release to hold)
 make test    # what CI runs: unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `make sim` and `make test` build what they need on a fresh clone: the sequencer (`make rtl`), the core's layout (`make gds`) and a Python environment in build/venv with numpy, scipy, matplotlib and pytest from PyPI, which the Makefile puts first on PATH, because the model bench runs `python3` and needs numpy and scipy. If a pip install fails half-way, delete build/venv before the next try. On a fresh clone of commit 74fc8b9 with an empty HOME, `make sim` built the environment, the sequencer and the core's layout and ran the function bench at tt in 2 min 36 s (held span 457.0 mV, active power 231.7 µW), beside a sweep on the same machine. `bash .ci/run` installs make, Icarus and python3-venv from Debian when they are missing and runs `make test`. The flow needs the OpenROAD flow in $FLOW_HOME, and the plot tests need $PYTHON_EXE, a Python with the klayout module.
+`make rtl` builds the sequencer for ngspice's d_cosim with Icarus, counts its cells with Yosys, and writes its gate netlist in SPICE for the sleep bench (rtl/gates.mk). `sh flow/run.sh` takes the sequencer through the stock OpenROAD flow on its own, and `make plots` rewrites the datasheet's plots from the last runs. `make sim` and `make test` build what they need on a fresh clone: the sequencer (`make rtl`), the core's layout (`make gds`) and a Python environment in build/venv with numpy, scipy, matplotlib and pytest from PyPI, which the Makefile puts first on PATH, because the model bench runs `python3` and needs numpy and scipy. If a pip install fails half-way, delete build/venv before the next try. On a fresh clone of commit 74fc8b9 with an empty HOME, `make sim` built the environment, the sequencer and the core's layout and ran the function bench at tt in 2 min 36 s (held span 457.0 mV, active power from clamp release to hold 231.7 µW), beside a sweep on the same machine. `bash .ci/run` installs make, Icarus and python3-venv from Debian when they are missing and runs `make test`. The flow needs the OpenROAD flow in $FLOW_HOME, and the plot tests need $PYTHON_EXE, a Python with the klayout module.
 
 ## 5 Simulation time
 

@@ -6,11 +6,11 @@ giraz is a duty-cycled differential sense amplifier for the low-side shunt of a 
 
 - Gain 15.3 V/V typical, 14.2 to 16.7 V/V at the five corners and 13.7 to 17.6 V/V over process, supply and temperature
 - Hybrid offset cancellation: input offset storage on stages 1 and 3, output offset storage with correlated double sampling after stage 3
-- Linearity within 0.7% at the five corners and within 0.84% (mean + 3σ) over mismatch at the cold corners
+- Linearity within 0.7% at the five corners and within 0.84% (mean + 3σ) over mismatch at the cold corners, as the deviation from the least-squares line through seven points
 - Residual offset within ±280 µV (mean ± 3σ, 100 samples) from -40 to 105 °C, before trim
 - Input-referred noise 57 µV rms at most per sample at 105 °C (estimate)
 - Held output valid 1.85 µs after the clock edge that samples START, from power-down
-- 231 µW while converting, 0.49 µW average at 1 kS/s (model, tt)
+- 231 µW from clamp release to hold, 0.49 µW average at 1 kS/s (model, tt)
 - One supply of 1.08 to 1.32 V, -40 to 105 °C
 - Synchronous sequencer on a free-running 10 MHz clock, power-gated while asleep: its kit cells sit on an internal supply behind a PMOS header, and an always-on transistor-level block (pgate) keeps the sleep state, passes the clock and isolates the outputs
 - Analog core of 10,579 µm², drawn and extracted
@@ -87,8 +87,8 @@ The electrical characteristics are given below. VCLAMP is 0.95 V, the source is 
 | gain over temperature and supply | tt, ss, ff at -40, 25, 105 °C and 1.08, 1.32 V | 13.67 | | 17.64 | V/V | extracted, T |
 | gain spread, mean ± 3σ | tt, 30 mismatch samples, -40 °C | 15.76 | 16.67 | 17.58 | V/V | extracted, E |
 | gain spread, mean ± 3σ | tt, 30 mismatch samples, 105 °C | 13.63 | 14.17 | 14.72 | V/V | extracted, E |
-| linearity, largest deviation from the best-fit line | -15 to +15 mV, in % of the output at 15 mV | 0.23 | 0.33 | 0.68 | % | extracted, E |
-| linearity over mismatch, mean + 3σ | 10 mismatch samples at slow_cold, at fast_cold | | | 0.84 | % | extracted, E |
+| linearity, largest deviation from the best-fit line | least-squares line through seven points, -15 to +15 mV in 5 mV steps, in % of the output at 15 mV | 0.23 | 0.33 | 0.68 | % | extracted, E |
+| linearity over mismatch, mean + 3σ | seven points as above; 10 mismatch samples at slow_cold, at fast_cold | | | 0.84 | % | extracted, E |
 | held span, output at +15 mV less output at -15 mV | sequencer in d_cosim under Icarus | 422.7 | 457.0 | 499.5 | mV | extracted, E |
 | residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, -40 °C | −175 | | +192 | µV | extracted, E |
 | residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, 105 °C | −200 | | +227 | µV | extracted, E |
@@ -126,7 +126,7 @@ The plots below are written by the generators named under each. Each names the r
 
 ![transfer](transfer.png)
 
-Held outputs of the transfer bench at the five corners and their deviation from each corner's best-fit line, extracted core, run E (docs/plot_transfer.py).
+Held outputs of the transfer bench at the five corners and their deviation from each corner's least-squares line through the seven points, extracted core, run E (docs/plot_transfer.py).
 
 ### 7.2 Gain over temperature and supply
 

@@ -4,7 +4,7 @@ These sweeps run the whole macro with the core extracted from its layout and the
 
 ## 1 Transfer over temperature and supply
 
-The transfer bench ran at each process (tt, and ss and ff with the slow_cold and fast_cold corners' resistor and capacitor corners) at -40, 25 and 105 °C and at 1.08 and 1.32 V. The table gives the gain in V/V and the deviation from the best-fit line in % of full scale.
+The transfer bench ran at each process (tt, and ss and ff with the slow_cold and fast_cold corners' resistor and capacitor corners) at -40, 25 and 105 °C and at 1.08 and 1.32 V. The table gives the gain in V/V and the largest deviation from the least-squares line in % of the fit's output at 15 mV, seven points.
 
 | process | temperature | gain at 1.08 V | gain at 1.32 V | deviation at 1.08 V | deviation at 1.32 V |
 |---|---|---|---|---|---|
