@@ -87,7 +87,7 @@ The electrical characteristics are given below. VCLAMP is 0.95 V, the source is 
 | gain over temperature and supply | tt, ss, ff at -40, 25, 105 °C and 1.08, 1.32 V | 13.67 | | 17.64 | V/V | extracted, T |
 | gain spread, mean ± 3σ | tt, 30 mismatch samples, -40 °C | 15.76 | 16.67 | 17.58 | V/V | extracted, E |
 | gain spread, mean ± 3σ | tt, 30 mismatch samples, 105 °C | 13.63 | 14.17 | 14.72 | V/V | extracted, E |
-| linearity, largest deviation from the best-fit line | least-squares line through seven points, -15 to +15 mV in 5 mV steps, in % of the output at 15 mV | 0.23 | 0.33 | 0.68 | % | extracted, E |
+| linearity, largest deviation from the best-fit line | least-squares line through seven points, -15 to +15 mV in 5 mV steps, in % of the fit's output at 15 mV | 0.23 | 0.33 | 0.68 | % | extracted, E |
 | linearity over mismatch, mean + 3σ | seven points as above; 10 mismatch samples at slow_cold, at fast_cold | | | 0.84 | % | extracted, E |
 | held span, output at +15 mV less output at -15 mV | sequencer in d_cosim under Icarus | 422.7 | 457.0 | 499.5 | mV | extracted, E |
 | residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, -40 °C | −175 | | +192 | µV | extracted, E |
