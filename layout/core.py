@@ -377,10 +377,13 @@ def bottom_plate_up(x, y_cap, y):
 # ----------------------------------------------------------------------------
 # C_CL below and C_IN above, each pair mirrored about x = 0. The C_IN top
 # plates come down the middle to stage 1 on Metal3, clear of every other
-# plate. The stage 3 outputs cross on Metal4 under the C_CL pair.
+# plate. The stage 3 outputs cross on Metal4 under the C_CL pair. The cmim
+# Metal5 plate overlaps its square by 0.6 um, so 1.9 um between C_CL and
+# C_IN leaves 0.7 um between plates wider than 10 um that run side by side
+# for 27 um, where M5.f needs 0.6 um.
 
 x_cap = -MIDDLE / 2 - 0.6 - CAP
-y_cin = CAP + 1.7
+y_cin = CAP + 1.9
 for y in (0.0, y_cin):
     capacitor(x_cap, y)
     capacitor(-x_cap - CAP, y)
@@ -452,9 +455,18 @@ unit = ("mos", "nmos", w / ng, l, len(gates), gates, strips)
 pair1.place(unit, -Row.width(unit) / 2)
 pair1.finish()
 
+# A substrate tie as wide as the tail, between the pair and the tail, keeps
+# every part of both within 20 um of a tie (LU.b); the footers' ties below
+# the resistor array are too far. It runs under the whole pair, so both
+# halves see the same substrate.
 w, l, ng = MOS["stage1.tail"]
-tail1 = Row(pair1.bottom - ROW, ["S1", "T1"], ["NB"])
 unit = ("mos", "nmos", w / ng, l, ng, ["NB"] * ng, [("T1", "S1")[n % 2] for n in range(ng + 1)])
+span = Row.width(unit)
+ties1 = Row(pair1.bottom - ROW, ["VSS"], [])
+ties1.place(("tap", "p", span, 0.6, "VSS"), -span / 2)
+ties1.finish()
+
+tail1 = Row(ties1.bottom - ROW, ["S1", "T1"], ["NB"])
 tail1.place(unit, -Row.width(unit) / 2)
 tail1.finish()
 
@@ -667,7 +679,7 @@ for side in ("P", "N"):
 rails = {
     "NB":   ([(tail1, "gate"), (tail2, "gate"), (tail3, "gate")], []),
     "PD_B": ([(foot1, "gate"), (foot2, "gate"), (foot3, "gate")], []),
-    "VSS":  ([(foot1, "sd"), (pair2, "sd"), (foot2, "sd"), (pair3, "sd"), (foot3, "sd")], []),
+    "VSS":  ([(ties1, "sd"), (foot1, "sd"), (pair2, "sd"), (foot2, "sd"), (pair3, "sd"), (foot3, "sd")], []),
     "VDD":  ([(switches, "sd"), (bleed, "sd")], [y_vdd]),
 }
 for net, (taps, ys) in rails.items():
