@@ -4,16 +4,16 @@ giraz is a duty-cycled differential sense amplifier for the low-side shunt of a 
 
 ## 1 Features
 
-- Gain 15.3 V/V typical, 14.2 to 16.7 V/V at the five corners and 13.7 to 17.6 V/V over process, supply and temperature
+- Gain 15.2 V/V typical, 14.1 to 16.7 V/V at the five corners and 13.7 to 17.6 V/V over process, supply and temperature
 - Hybrid offset cancellation: input offset storage on stages 1 and 3, output offset storage with correlated double sampling after stage 3
-- Linearity within 0.7% at the five corners and within 0.84% (mean + 3σ) over mismatch at the cold corners, as the deviation from the least-squares line through seven points
+- Linearity within 0.7% at the five corners and within 0.86% (mean + 3σ) over mismatch at the cold corners, as the deviation from the least-squares line through seven points
 - Residual offset within ±280 µV (mean ± 3σ, 100 samples) from -40 to 105 °C, before trim
 - Input-referred noise 57 µV rms at most per sample at 105 °C (estimate)
 - Held output valid 1.85 µs after the clock edge that samples START, from power-down
 - 231 µW from clamp release to hold, 0.49 µW average at 1 kS/s (model, tt)
 - One supply of 1.08 to 1.32 V, -40 to 105 °C
 - Synchronous sequencer on a free-running 10 MHz clock, power-gated while asleep: its kit cells sit on an internal supply behind a PMOS header, and an always-on transistor-level block (pgate) keeps the sleep state, passes the clock and isolates the outputs
-- Analog core of 10,579 µm², drawn and extracted
+- Analog core of 10,782 µm², drawn and extracted
 
 ## 2 Description
 
@@ -47,7 +47,7 @@ The macro has the pins below.
 
 ## 4 Absolute maximum ratings
 
-The macro adds no rating of its own to those of the PDK's low-voltage core devices and standard cells, which apply to every pin. It was simulated only inside the recommended operating conditions of section 5. The bootstrapped hold switch sees at most 1.55 V between any two of its terminals (function bench at the five corners, run E of section 11).
+The macro adds no rating of its own to those of the PDK's low-voltage core devices and standard cells, which apply to every pin. It was simulated only inside the recommended operating conditions of section 5. The bootstrapped hold switch sees at most 1.55 V between any two of its terminals (function bench at the five corners, run J of section 11).
 
 ## 5 Recommended operating conditions
 
@@ -83,40 +83,40 @@ The electrical characteristics are given below. VCLAMP is 0.95 V, the source is 
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| gain, best-fit slope | seven points, -15 to +15 mV | 14.15 | 15.27 | 16.72 | V/V | extracted, E |
+| gain, best-fit slope | seven points, -15 to +15 mV | 14.12 | 15.24 | 16.68 | V/V | extracted, J |
 | gain over temperature and supply | tt, ss, ff at -40, 25, 105 °C and 1.08, 1.32 V | 13.67 | | 17.64 | V/V | extracted, T |
-| gain spread, mean ± 3σ | tt, 30 mismatch samples, -40 °C | 15.76 | 16.67 | 17.58 | V/V | extracted, E |
-| gain spread, mean ± 3σ | tt, 30 mismatch samples, 105 °C | 13.63 | 14.17 | 14.72 | V/V | extracted, E |
-| linearity, largest deviation from the best-fit line | least-squares line through seven points, -15 to +15 mV in 5 mV steps, in % of the fit's output at 15 mV | 0.23 | 0.33 | 0.68 | % | extracted, E |
-| linearity over mismatch, mean + 3σ | seven points as above; 10 mismatch samples at slow_cold, at fast_cold | | | 0.84 | % | extracted, E |
-| held span, output at +15 mV less output at -15 mV | sequencer in d_cosim under Icarus | 422.7 | 457.0 | 499.5 | mV | extracted, E |
-| residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, -40 °C | −175 | | +192 | µV | extracted, E |
-| residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, 105 °C | −200 | | +227 | µV | extracted, E |
+| gain spread, mean ± 3σ | tt, 30 mismatch samples, -40 °C | 15.65 | 16.65 | 17.66 | V/V | extracted, J |
+| gain spread, mean ± 3σ | tt, 30 mismatch samples, 105 °C | 13.58 | 14.16 | 14.74 | V/V | extracted, J |
+| linearity, largest deviation from the best-fit line | least-squares line through seven points, -15 to +15 mV in 5 mV steps, in % of the fit's output at 15 mV | 0.23 | 0.33 | 0.68 | % | extracted, J |
+| linearity over mismatch, mean + 3σ | seven points as above; 10 mismatch samples at slow_cold, at fast_cold | | | 0.86 | % | extracted, J |
+| held span, output at +15 mV less output at -15 mV | sequencer in d_cosim under Icarus | 421.8 | 456.1 | 498.3 | mV | extracted, J |
+| residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, -40 °C | −179 | | +195 | µV | extracted, J |
+| residual offset, input-referred, mean ± 3σ | tt, 30 mismatch samples, 105 °C | −203 | | +229 | µV | extracted, J |
 | residual offset, mean magnitude + 3σ | tt, 100 mismatch samples, -40 °C | | | 279 | µV | extracted, O |
 | residual offset, mean magnitude + 3σ | tt, 100 mismatch samples, 105 °C | | | 337 | µV | extracted, O |
-| input-referred noise of one sample | tt, slow_hot and fast_hot at 105 °C; estimate from .noise plus kT/C | 53.9 | 55.4 | 56.9 | µV rms | extracted, E |
-| input-referred noise of one sample | five corners at their own temperature; estimate | 40.0 | 48.3 | 58.1 | µV rms | model, E |
-| active power, clamp release to hold | every block awake | 135.7 | 231.7 | 420.4 | µW | extracted, E |
-| sleep current, whole macro | fast_hot, asleep with CLK running | | | 0.225 | µA | extracted, pgate and sequencer at transistor level, E |
-| sleep current, analog blocks | fast_hot | | | 0.141 | µA | extracted, E |
-| sleep current, pgate with header and clamp | fast_hot, CLK running | | | 0.083 | µA | schematic, E |
-| sleep current, sequencer domain behind the header | fast_hot | | | 0.0002 | µA | kit cells at transistor level, E |
-| wake edge to VALID | START sampled asleep, every corner | 1,850.9 | 1,851.1 | 1,851.5 | ns | E |
-| wake edge to PD falling | every corner | 0.24 | 0.37 | 0.64 | ns | E |
-| sequencer domain power-up, wake edge to domain running | slow_cold and fast_hot | 100.5 | | 101.2 | ns | E |
-| reset release after VDD_SEQ reaches 95% of VDD | slow_cold and fast_hot, 10 MHz | 60.6 | | | ns | E |
-| CLK, START and KEEP pass delays into the domain | slow_cold and fast_hot, rising and falling | 0.133 | | 0.885 | ns | schematic, E |
-| VDD_SEQ droop at a domain clock edge | slow_cold and fast_hot | | | 3.44 | % of VDD | E |
-| average power at 1 kS/s | | 0.290 | 0.486 | 1.14 | µW | model, E |
-| wake-up error | first held output, read after VALID, against a later conversion, from power-on | 0.0007 | 0.0007 | 0.0064 | % | extracted, E |
-| bias start-up, within 1% of final | bias alone, after PD release or a 10 µs supply ramp | 181 | 186 | 263 | ns | schematic, E |
-| stage 1 phase margin in its auto-zero loop | bias and stages 1 and 2 | 98.1 | 98.6 | 99.4 | ° | schematic, E |
-| chain settling, last 100 ns before hold | core alone, driven by the sequence | 0.0005 | 0.0016 | 0.032 | % | extracted core, E (core) |
-| bias current change from 1.08 V to 1.32 V | each corner's process and temperature | 0.18 | 0.21 | 0.32 | % | schematic, E |
-| held output droop over the read window | 1 µs after PD | | 0 | 0.2 | µV | extracted, E |
-| model gain error against the transistors | two conversions at ±10 mV | 0.13 | 0.13 | 0.22 | % | model and extracted, E |
+| input-referred noise of one sample | tt, slow_hot and fast_hot at 105 °C; estimate from .noise plus kT/C | 53.9 | 55.4 | 56.9 | µV rms | extracted, J |
+| input-referred noise of one sample | five corners at their own temperature; estimate | 40.0 | 48.3 | 58.1 | µV rms | model, J |
+| active power, clamp release to hold | every block awake | 135.7 | 231.7 | 420.4 | µW | extracted, J |
+| sleep current, whole macro | fast_hot, asleep with CLK running | | | 0.224 | µA | extracted, pgate and sequencer at transistor level, J |
+| sleep current, analog blocks | fast_hot | | | 0.142 | µA | extracted, J |
+| sleep current, pgate with header and clamp | fast_hot, CLK running | | | 0.082 | µA | schematic, J |
+| sleep current, sequencer domain behind the header | fast_hot | | | 0.0002 | µA | kit cells at transistor level, J |
+| wake edge to VALID | START sampled asleep, every corner | 1,850.9 | 1,851.1 | 1,851.5 | ns | J |
+| wake edge to PD falling | every corner | 0.24 | 0.37 | 0.64 | ns | J |
+| sequencer domain power-up, wake edge to domain running | slow_cold and fast_hot | 100.5 | | 101.2 | ns | J |
+| reset release after VDD_SEQ reaches 95% of VDD | slow_cold and fast_hot, 10 MHz | 60.6 | | | ns | J |
+| CLK, START and KEEP pass delays into the domain | slow_cold and fast_hot, rising and falling | 0.133 | | 0.885 | ns | schematic, J |
+| VDD_SEQ droop at a domain clock edge | slow_cold and fast_hot | | | 3.44 | % of VDD | J |
+| average power at 1 kS/s | | 0.290 | 0.486 | 1.14 | µW | model, J |
+| wake-up error | first held output, read after VALID, against a later conversion, from power-on | 0.0008 | 0.0008 | 0.0064 | % | extracted, J |
+| bias start-up, within 1% of final | bias alone, after PD release or a 10 µs supply ramp | 181 | 186 | 263 | ns | schematic, J |
+| stage 1 phase margin in its auto-zero loop | bias and stages 1 and 2 | 98.1 | 98.6 | 99.4 | ° | schematic, J |
+| chain settling, last 100 ns before hold | core alone, driven by the sequence | 0.0005 | 0.0016 | 0.032 | % | extracted core, J (core) |
+| bias current change from 1.08 V to 1.32 V | each corner's process and temperature | 0.18 | 0.21 | 0.32 | % | schematic, J |
+| held output droop over the read window | 1 µs after PD | | 0 | 0.2 | µV | extracted, J |
+| model gain error against the transistors | two conversions at ±10 mV | 0.12 | 0.13 | 0.28 | % | model and extracted, J |
 
-The sleep current at fast_hot is 0.225 µA against the specification's 1 µA: the sequencer's kit cells, which leaked 1.219 µA on VDD, sit behind pgate's header, and the domain then draws 0.2 nA. The transistor-level wake with its race cases runs at slow_cold and fast_hot with each START launched 0.2 ns and 5 ns after its clock edge, and RST_N during the power-up and in cycle 14 at one launch (run E). Linearity over mismatch holds because stage 3 stores its own input offset (section 2): over ten samples it reaches 0.75% at slow_cold (mean 0.688%, σ 0.049%) and 0.56% at fast_cold (mean 0.495%, σ 0.042%). Every figure meets its limit. The offset meets the 250 µV stretch goal in run E's 30 samples but not over 100 samples at 105 °C (run O, 274 µV). The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.354, 16.591, 14.390, 16.847 and 14.278 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.333, 16.562, 14.358, 16.826 and 14.248 V/V from the transistors (run E).
+The sleep current at fast_hot is 0.224 µA against the specification's 1 µA: the sequencer's kit cells, which leaked 1.219 µA on VDD, sit behind pgate's header, and the domain then draws 0.2 nA. The transistor-level wake with its race cases runs at slow_cold and fast_hot with each START launched 0.2 ns and 5 ns after its clock edge, and RST_N during the power-up and in cycle 14 at one launch (run J). Linearity over mismatch holds because stage 3 stores its own input offset (section 2): over ten samples it reaches 0.79% at slow_cold (mean 0.723%, σ 0.046%) and 0.55% at fast_cold (mean 0.497%, σ 0.036%). Every figure meets its limit. The offset meets the 250 µV stretch goal in run E's 30 samples but not over 100 samples at 105 °C (run O, 274 µV). The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.321, 16.557, 14.364, 16.804 and 14.256 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.301, 16.528, 14.332, 16.783 and 14.217 V/V from the transistors (run J).
 
 ## 7 Typical performance
 
@@ -126,7 +126,7 @@ The plots below are written by the generators named under each. Each names the r
 
 ![transfer](transfer.png)
 
-Held outputs of the transfer bench at the five corners and their deviation from each corner's least-squares line through the seven points, extracted core, run E (docs/plot_transfer.py).
+Held outputs of the transfer bench at the five corners and their deviation from each corner's least-squares line through the seven points, extracted core, run E, before the core's substrate tie row (docs/plot_transfer.py).
 
 ### 7.2 Gain over temperature and supply
 
@@ -144,7 +144,7 @@ Input-referred offset after auto-zero, 100 mismatch samples at each temperature 
 
 ![wake-up](wakeup.png)
 
-Held differential output from power-down at +15 mV with KEEP high, tt, extracted core (docs/plot_datasheet.py wakeup, a rerun of run E's wakeup deck with its waveform written out). The output is held from 1.8 µs after PD falls. The dips at each later conversion are the track phase, when the output follows the chain again.
+Held differential output from power-down at +15 mV with KEEP high, tt, extracted core (docs/plot_datasheet.py wakeup, a rerun of run E's wakeup deck with its waveform written out, before the core's substrate tie row). The output is held from 1.8 µs after PD falls. The dips at each later conversion are the track phase, when the output follows the chain again.
 
 ### 7.5 Input-referred noise spectrum
 
@@ -185,12 +185,12 @@ The sequencer is rtl/giraz_seq.sv, a counter with registered phase outputs and a
 
 | check | result | run |
 |---|---|---|
-| reference-model bench, constrained-random and directed stimulus, RTL and gate netlist | 0 failures in 783,398 checks each | E (seq) |
-| reset test, outputs unknown after RST_N falls, RTL and gate netlist | 0 in about 1.06 million sampled outputs each | E (seq) |
-| directed cases of the design review | 0 failed checks | E (seqcases) |
-| stock OpenROAD flow, routing, antenna, slew, capacitance and fanout violations | 0 | E (flow) |
-| worst setup slack, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries, 5% derate, pgate's clock pass as source latency (0.12 to 0.90 ns, measured 0.133 to 0.885 ns by pgate's bench) | 8.398 ns | E (flow) |
-| worst hold slack, same corners and derate | 0.048 ns (fast) | E (flow) |
+| reference-model bench, constrained-random and directed stimulus, RTL and gate netlist | 0 failures in 783,398 checks each | J (seq) |
+| reset test, outputs unknown after RST_N falls, RTL and gate netlist | 0 in about 1.06 million sampled outputs each | J (seq) |
+| directed cases of the design review | 0 failed checks | J (seqcases) |
+| stock OpenROAD flow, routing, antenna, slew, capacitance and fanout violations | 0 | J (flow) |
+| worst setup slack, slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries, 5% derate, pgate's clock pass as source latency (0.12 to 0.90 ns, measured 0.133 to 0.885 ns by pgate's bench) | 8.398 ns | J (flow) |
+| worst hold slack, same corners and derate | 0.048 ns (fast) | J (flow) |
 
 The routed block holds 101 cells without fill in a 103.9 × 103.9 µm die (1,557 µm² of cells, 35% of the core). Its setup figure is set by the 10 ns bound on RST_N to the synchroniser, and the register paths keep about 49 ns.
 
@@ -200,7 +200,7 @@ The routed sequencer, from the flow's final GDS (flow/plot_routed.py).
 
 ## 10 Layout
 
-The analog core (C_IN, the three stages with stage 3's offset storage, and the clamp) is drawn by layout/core.py with the PDK's PCells in 70.0 × 151.1 µm (10,579 µm²). It has no DRC error and matches its schematic in LVS (run E, core). The two sides are mirror images about the vertical axis, the stage 1 pair is common-centroid with dummies, every load and degeneration resistor is two interdigitated series halves, and the C_IN, C_CL and C_3 pairs each sit side by side. The bias, drivers, input switches and follower are not drawn yet.
+The analog core (C_IN, the three stages with stage 3's offset storage, and the clamp) is drawn by layout/core.py with the PDK's PCells in 70.0 × 154.0 µm (10,782 µm²). signoff's DRC finds no error in it and LVS matches it to its schematic (run J, core). C_IN's Metal5 plates stand 0.7 µm from C_CL's, where M5.f asks 0.6 µm beside plates wider than 10 µm, and a substrate tie row as wide as stage 1's tail runs between stage 1's pair and tail, for LU.b's 20 µm from N+ active to a tie; signoff's DRC does not report these two rules for this core. The two sides are mirror images about the vertical axis, the stage 1 pair is common-centroid with dummies, every load and degeneration resistor is two interdigitated series halves, and the C_IN, C_CL and C_3 pairs each sit side by side. The bias, drivers, input switches and follower are not drawn yet.
 
 ![core layout](core_layout.png)
 
@@ -208,7 +208,7 @@ The drawn core (layout/plot_core.py).
 
 ## 11 Verification
 
-Each figure of this datasheet names one of the runs below. Run E is the clean-clone CI run of the design with stage 3's offset storage, and runs T and O are the sweeps of the same commit; every figure of the electrical characteristics comes from them, except those that name another run.
+Each figure of this datasheet names one of the runs below. Run J is the clean-clone CI run of the present design, run E the same run before the core's substrate tie row, and runs T and O are the sweeps of run E's commit; every figure of the electrical characteristics comes from them, except those that name another run.
 
 | run | command | what it simulates |
 |---|---|---|
@@ -220,6 +220,7 @@ Each figure of this datasheet names one of the runs below. Run E is the clean-cl
 | B | ngspice on the decks that run A wrote, with that commit's bench options | function, transfer and wakeup at slow_cold; the wake deck at fast_hot, both launches |
 | C | `sh flow/run.sh` of commit 5ba6dec's successor | the sequencer through the stock flow, before the constraints took pgate's measured passes |
 | D | `bash .ci/run` on a clean clone of commit bf64ba7 with an empty HOME (2026-12-23) | every row of both configurations, the wake in four scenarios, pgate's own benches, the input-range rows and the planted faults; every deck with pgate starts from zero with clock edges in segments |
+| J | `bash .ci/run` on a clean clone of commit 4d96ff4 with an empty HOME (2026-12-24) | every row of both configurations with the core's substrate tie row and C_IN's wider plate gap drawn and extracted; 41 min of wall time |
 | E | `bash .ci/run` on a clean clone of commit 74fc8b9 with an empty HOME (2026-12-23) | every row of both configurations with stage 3's offset storage drawn and extracted, the linearity rows over mismatch, the wake in four scenarios, pgate's own benches and the planted faults; 32 min of wall time |
 
-In run E, `signoff run` ends SIGNOFF PASS for the core and for the macro, with signoff/pending empty. Four planted faults of the macro and one of the core are caught in the same run: the bias start-up kick left out (startup fails), stage 2's loads drawn at the degeneration's length (function_tt fails), AZC released before AZ1 (the sequencer's reference-model bench fails), a sequencer that restarts its count after the power-up (seq_cases fails), and the clamp capacitors wired without the stage 3 crossing (the core's LVS fails). Not simulated: the bias, drivers, input switches, follower and pgate as drawn layout, the sequencer's routed parasitics in the sleep bench, and linearity in the model.
+In run J, `signoff run` ends SIGNOFF PASS for the core and for the macro, with signoff/pending empty. Four planted faults of the macro and one of the core are caught in the same run: the bias start-up kick left out (startup fails), stage 2's loads drawn at the degeneration's length (function_tt fails), AZC released before AZ1 (the sequencer's reference-model bench fails), a sequencer that restarts its count after the power-up (seq_cases fails), and the clamp capacitors wired without the stage 3 crossing (the core's LVS fails). Not simulated: the bias, drivers, input switches, follower and pgate as drawn layout, the sequencer's routed parasitics in the sleep bench, and linearity in the model.

@@ -513,3 +513,11 @@ Symptom: with C_3 at 0.3 pF, the whole macro on the extracted core gave 13.49 to
 Cause: G3 carries 13 to 14 fF of wiring, 5.3 fF of it to the other side's G3, which counts twice for a differential signal, so the divider of C_3 fell from about 0.945 to about 0.905.
 
 Fix: C_3 is 0.5 pF (18.26 µm square). The divider is then near 0.965 on the schematic, the core grows to 70.0 × 151.1 µm and its settling at fast_hot improves from 0.040 to 0.032%; the pair's V_DS margin at fast_hot falls to -2 mV on the chain bench.
+
+## 63 The core broke M5.f and LU.b while the sign-off DRC passed
+
+Symptom: a KLayout run outside this project reported two M5.f errors between C_CL and C_IN and two LU.b errors in the middle of stage 1's pair and tail (issue 25, commit ad4d566); signoff's DRC and the kit's own deck (run_drc.py, maximal set) reported none.
+
+Cause: the cmim's Metal5 plate overlaps its square by 0.6 µm, so with C_IN 1.7 µm above C_CL the two plates, both wider than 10 µm, ran 0.5 µm apart for 27 µm against 0.6 µm. The core's only substrate ties were the footers', below the resistor array, more than 20 µm from stage 1's centre.
+
+Fix: C_IN sits 1.9 µm above C_CL (0.7 µm between plates), and a p+ tie row as wide as stage 1's tail runs between its pair and its tail, on VSS. The core grows to 70.0 × 154.0 µm.

@@ -66,7 +66,7 @@ TRK closes only at cycle 12, once the clamp has held X at VCLAMP, so the bootstr
 
 ## 7 Core layout
 
-layout/core.py draws the core with the kit's PCells in 70.0 × 151.1 µm (10,579 µm²) and writes build/gds/core.gds, which is never committed. The two sides are mirror images about the vertical axis. C_IN sits above C_CL in a 2 × 2 block, each pair side by side, with the gate plates brought down the axis on Metal3 and stage 3 crossed to the clamp capacitors on Metal4. The stage 1 pair is one row AABBBBAA with a tied dummy finger at each end, and the stage 2 and 3 pairs are ABBA halves with dummies. Stage 3's switches and dummies sit in one row under the resistor array, each side in its own n-well at its own D3, and the two C_3 sit side by side below it. G3P and G3N drop on Metal3 in the gap between the array and the rows, and AZ1 and AZ1_B run on the outermost columns, beside D3 and away from D2, because a kick on D2 as the switches open would be stored on C_3.
+layout/core.py draws the core with the kit's PCells in 70.0 × 154.0 µm (10,782 µm²) and writes build/gds/core.gds, which is never committed. The two sides are mirror images about the vertical axis. C_IN sits above C_CL in a 2 × 2 block, each pair side by side, with the gate plates brought down the axis on Metal3 and stage 3 crossed to the clamp capacitors on Metal4. The stage 1 pair is one row AABBBBAA with a tied dummy finger at each end, over a substrate tie row as wide as stage 1's tail, which keeps stage 1 within the 20 µm of LU.b from a tie; the other ties stand beside the footers. C_IN's Metal5 plates stand 0.7 µm from C_CL's, where M5.f asks 0.6 µm beside plates wider than 10 µm. The stage 2 and 3 pairs are ABBA halves with dummies. Stage 3's switches and dummies sit in one row under the resistor array, each side in its own n-well at its own D3, and the two C_3 sit side by side below it. G3P and G3N drop on Metal3 in the gap between the array and the rows, and AZ1 and AZ1_B run on the outermost columns, beside D3 and away from D2, because a kick on D2 as the switches open would be stored on C_3.
 
 Every load and both degeneration resistors are drawn as two series halves at mirrored places about the axis, in the order D1N, D1P, S3, S2, D2N, D2P, D3N, D3P from the axis outwards with a dummy at each end, so each load pair is interdigitated P N | N P. Every via of the resistor array sits at the resistors' upper ends, in a band above the first row, and each end leaves on its own Metal4 track. No row's Metal2 reaches that band, so a change of row heights cannot put a track on a via stack. The pair rows order their tracks S P, D P, VSS, D N, S N, so no P track runs beside an N track, and a supply column stands between any two drain columns. Every port is labelled on metal in the top cell.
 
