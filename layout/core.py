@@ -467,7 +467,7 @@ ties1.place(("tap", "p", span, 0.6, "VSS"), -span / 2)
 ties1.finish()
 
 tail1 = Row(ties1.bottom - ROW, ["S1", "T1"], ["NB"])
-tail1.place(unit, -Row.width(unit) / 2)
+tail1.place(unit, -span / 2)
 tail1.finish()
 
 vwire("Metal3", x_gp, y_gp, pair1.reach("GP", x_gp, "gate"))
