@@ -104,7 +104,7 @@ The benches also print figures for the design review (docs/design_review.rst). T
 | model stage gains 1, 2, 3 (model bench, extracted core) | 4.56 to 5.07, 2.06 to 2.19, 2.00 to 2.06 | all five |
 | held output droop over the read window | 0 to 0.2 µV | all five |
 
-signoff/pending lists every row that is not met or not built, with its reason. Nothing else is skipped. The sweeps outside CI are in docs/sweeps.md. The figure below shows the seven held outputs of the transfer bench at each corner and their deviation from the least-squares line through them. It is written by docs/plot_transfer.py.
+signoff/pending lists every row that is not met or not built, with its reason. Nothing else is skipped. The sweeps outside CI are in docs/sweeps.md. The figure below shows the seven held outputs of the transfer bench at each corner and their deviation from the least-squares line through them, from run E, before the core's substrate tie row. It is written by docs/plot_transfer.py.
 
 ![transfer](docs/transfer.png)
 

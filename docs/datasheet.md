@@ -116,7 +116,7 @@ The electrical characteristics are given below. VCLAMP is 0.95 V, the source is 
 | held output droop over the read window | 1 µs after PD | | 0 | 0.2 | µV | extracted, J |
 | model gain error against the transistors | two conversions at ±10 mV | 0.12 | 0.13 | 0.28 | % | model and extracted, J |
 
-The sleep current at fast_hot is 0.224 µA against the specification's 1 µA: the sequencer's kit cells, which leaked 1.219 µA on VDD, sit behind pgate's header, and the domain then draws 0.2 nA. The transistor-level wake with its race cases runs at slow_cold and fast_hot with each START launched 0.2 ns and 5 ns after its clock edge, and RST_N during the power-up and in cycle 14 at one launch (run J). Linearity over mismatch holds because stage 3 stores its own input offset (section 2): over ten samples it reaches 0.79% at slow_cold (mean 0.723%, σ 0.046%) and 0.55% at fast_cold (mean 0.497%, σ 0.036%). Every figure meets its limit. The offset meets the 250 µV stretch goal in run E's 30 samples but not over 100 samples at 105 °C (run O, 274 µV). The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.321, 16.557, 14.364, 16.804 and 14.256 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.301, 16.528, 14.332, 16.783 and 14.217 V/V from the transistors (run J).
+The sleep current at fast_hot is 0.224 µA against the specification's 1 µA: the sequencer's kit cells, which leaked 1.219 µA on VDD, sit behind pgate's header, and the domain then draws 0.2 nA. The transistor-level wake with its race cases runs at slow_cold and fast_hot with each START launched 0.2 ns and 5 ns after its clock edge, and RST_N during the power-up and in cycle 14 at one launch (run J). Linearity over mismatch holds because stage 3 stores its own input offset (section 2): over ten samples it reaches 0.79% at slow_cold (mean 0.723%, σ 0.046%) and 0.55% at fast_cold (mean 0.497%, σ 0.036%). Every figure meets its limit. The offset meets the 250 µV stretch goal in run J's 30 samples but not over 100 samples at 105 °C (run O, 274 µV). The noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's gain, taken from block simulations of the same corner, is 15.321, 16.557, 14.364, 16.804 and 14.256 V/V at tt, slow_cold, slow_hot, fast_cold and fast_hot, against 15.301, 16.528, 14.332, 16.783 and 14.217 V/V from the transistors (run J).
 
 ## 7 Typical performance
 
